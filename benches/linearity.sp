@@ -1,0 +1,45 @@
+linearity: shaped peak over 3,000 to 90,000 electrons
+.include $ROOT/circuits/maaqfe_channel.spice
+
+* supplies
+Vdd VDD 0 {vdd}
+Vddd VDDD 0 {vddd}
+* tester's own logic supply, kept off the channel's VDDD
+Vtst VTST 0 {vddd}
+
+* detector pixel, return decoupled to VDD, dark current into the pixel node
+Cdet det VDD 50p
+Ileak 0 det 10p
+Rsrc det in 50
+* 5 ns event at 10 us, amplitude set for each charge below
+Iq 0 det pulse(0 1u 10u 1n 1n 4n 1)
+
+Xch VDD VDDD 0 in shaped hit vth test_level inj_small inj_big maaqfe_channel
+Cload shaped 0 1p
+
+* tester side, idle
+Vth vthsrc 0 1.0
+Rth vthsrc vth 10k
+Vtl tlsrc 0 0
+Rtl tlsrc test_level 1k
+Xbs inj_small 0 VTST 0 sg13g2_buf_1
+Xbb inj_big 0 VTST 0 sg13g2_buf_1
+
+.control
+set wr_singlescale
+set wr_vecnames
+echo "t_event = 10e-6" > linearity.par
+let run = 0
+* run each charge from the quiescent point; 5 ns pulse, 1 ns edges
+foreach charge 3000 6000 10000 20000 35000 50000 70000 90000
+  let run = run + 1
+  let amplitude = $charge * 1.602177e-19 / 5e-9
+  alter @Iq[pulse] = [ 0 $&amplitude 10u 1n 1n 4n 1 ]
+  save shaped
+  tran 10n 25u 0 50n
+  wrdata linearity_$&run.dat v(shaped)
+  echo "charge_$&run = $charge" >> linearity.par
+end
+echo "runs = $&run" >> linearity.par
+.endc
+.end

@@ -1,0 +1,43 @@
+noise: ENC with 50 pF at the input, estimated from .noise
+* ngspice's devices are silent in transient, so the ENC is the rms output noise from
+* .noise divided by the peak per electron of a reference event in the same deck.
+.include $ROOT/circuits/maaqfe_channel.spice
+
+* supplies
+Vdd VDD 0 {vdd}
+Vddd VDDD 0 {vddd}
+* tester's own logic supply, kept off the channel's VDDD
+Vtst VTST 0 {vddd}
+
+* detector pixel, return decoupled to VDD, dark current into the pixel node
+Cdet det VDD 50p
+Ileak 0 det 10p
+Rsrc det in 50
+* reference event, 90,000 e- at 10 us
+Iq 0 det pulse(0 2.8837u 10u 1n 1n 4n 1)
+
+Xch VDD VDDD 0 in shaped hit vth test_level inj_small inj_big maaqfe_channel
+Cload shaped 0 1p
+
+* tester side, idle
+Vth vthsrc 0 1.0
+Rth vthsrc vth 10k
+Vtl tlsrc 0 0
+Rtl tlsrc test_level 1k
+Xbs inj_small 0 VTST 0 sg13g2_buf_1
+Xbb inj_big 0 VTST 0 sg13g2_buf_1
+
+.control
+op
+noise v(shaped) Iq dec 20 10 1g
+setplot noise2
+print onoise_total > noise.par
+echo "t_event = 10e-6" >> noise.par
+echo "charge_e = 90000" >> noise.par
+save shaped
+tran 10n 25u 0 50n
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat v(shaped)
+.endc
+.end

@@ -1,0 +1,40 @@
+power: supply power of the idle channel, both supplies, from a transient
+.include $ROOT/circuits/maaqfe_channel.spice
+
+* supplies
+Vdd VDD 0 {vdd}
+Vddd VDDD 0 {vddd}
+* tester's own logic supply, kept off the channel's VDDD
+Vtst VTST 0 {vddd}
+
+* detector pixel, return decoupled to VDD, dark current into the pixel node
+Cdet det VDD 50p
+Ileak 0 det 10p
+Rsrc det in 50
+
+Xch VDD VDDD 0 in shaped hit vth test_level inj_small inj_big maaqfe_channel
+Cload shaped 0 1p
+
+* tester side, logic idle
+Vth vthsrc 0 1.0
+Rth vthsrc vth 10k
+Vtl tlsrc 0 0
+Rtl tlsrc test_level 1k
+Xbs inj_small 0 VTST 0 sg13g2_buf_1
+Xbb inj_big 0 VTST 0 sg13g2_buf_1
+
+.control
+* a failed operating point turns silently into a transient one, so the current is
+* averaged over the second half of a 20 us transient
+op
+let vdd_level = v(vdd)
+let vddd_level = v(vddd)
+print vdd_level vddd_level > power.par
+echo "from = 10e-6" >> power.par
+save i(vdd) i(vddd)
+tran 20n 20u 0 100n
+set wr_singlescale
+set wr_vecnames
+wrdata power.dat i(vdd) i(vddd)
+.endc
+.end

@@ -1,0 +1,45 @@
+pulse: one 90,000-electron event on the whole channel
+.include $ROOT/circuits/maaqfe_channel.spice
+
+* supplies
+Vdd VDD 0 {vdd}
+Vddd VDDD 0 {vddd}
+* tester's own logic supply, kept off the channel's VDDD
+Vtst VTST 0 {vddd}
+
+* Detector pixel: 50 pF whose bias return is decoupled to VDD, because the CSA input is
+* referred to VDD; 10 pA of dark current flows into the pixel node like the signal.
+Cdet det VDD 50p
+Ileak 0 det 10p
+Rsrc det in 50
+* 90,000 e- = 14.42 fC in a 5 ns pulse with 1 ns edges, at 20 us
+Iq 0 det pulse(0 2.8837u 20u 1n 1n 4n 1)
+
+Xch VDD VDDD 0 in shaped hit vth test_level inj_small inj_big maaqfe_channel
+Cload shaped 0 1p
+
+* tester: threshold DAC through 10k, test level at 0 V through 1k, logic held idle by kit buffers
+Vth vthsrc 0 0.5
+Rth vthsrc vth 10k
+Vtl tlsrc 0 0
+Rtl tlsrc test_level 1k
+Xbs inj_small 0 VTST 0 sg13g2_buf_1
+Xbb inj_big 0 VTST 0 sg13g2_buf_1
+
+.control
+* set the threshold as a tester would: baseline plus 20,000 e- at the typical 3.333 uV/e-
+op
+let baseline = v(shaped)
+let threshold = baseline + 0.06667
+let vddd_level = v(vddd)
+print baseline threshold vddd_level > pulse.par
+echo "t_event = 20e-6" >> pulse.par
+echo "charge_e = 90000" >> pulse.par
+alter Vth dc = $&threshold
+save shaped hit
+tran 10n 60u 0 50n
+set wr_singlescale
+set wr_vecnames
+wrdata pulse.dat v(shaped) v(hit)
+.endc
+.end

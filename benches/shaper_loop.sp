@@ -1,0 +1,49 @@
+shaper_loop: gain-stage loop gain by a Tian probe in the R2 and C2 feedback
+* The channel's leaves are wired as in maaqfe_channel, with the 50 pF detector, except
+* that the probe sits between the gain stage's output ga and fb, the far end of R2 and C2.
+
+* supplies
+Vdd VDD 0 {vdd}
+Vddd VDDD 0 {vddd}
+* tester's own logic supply, kept off the channel's VDDD
+Vtst VTST 0 {vddd}
+
+Xbias VDD 0 ib_csa ib_shaper ib_disc ib_reset bias_ref
+Xreset VDD 0 ib_reset vgf reset_bias
+Xcsa VDD 0 ib_csa vgf in out out pz plate_small plate_big csa_core
+Xshaper VDD 0 ib_shaper pz shaped ga fb shaper
+Xdisc VDD VDDD 0 ib_disc shaped vth hit disc
+Xinject VDD VDDD 0 test_level inj_small inj_big plate_small plate_big inject
+Cload shaped 0 1p
+Cdet det VDD 50p
+Ileak 0 det 10p
+Rsrc det in 50
+Vprobe fb ga dc 0 ac 0
+Iprobe 0 fb dc 0 ac 0
+
+* tester side, idle
+Vth vth 0 1.0
+Vtl tlsrc 0 0
+Rtl tlsrc test_level 1k
+Xbs inj_small 0 VTST 0 sg13g2_buf_1
+Xbb inj_big 0 VTST 0 sg13g2_buf_1
+
+.control
+* Tian: a voltage injection, then a current injection, at the same break
+alter Vprobe ac = 1
+ac dec 40 10 1g
+let a = i(Vprobe)
+let b = v(fb)
+alter Vprobe ac = 0
+alter Iprobe ac = 1
+ac dec 40 10 1g
+let c = i(Vprobe)
+let d = v(fb)
+let t = -1/(1 - 1/(2*(ac1.a*d - ac1.b*c) + ac1.b + c))
+set wr_singlescale
+set wr_vecnames
+let t_re = real(t)
+let t_im = imag(t)
+wrdata shaper_loop.dat t_re t_im
+.endc
+.end

@@ -1,0 +1,137 @@
+* CSA core
+
+* in: detector input; fb: far end of Cf and Mf, tied to out by the channel
+* out: follower output, drives Cf, Cpz and Mpz; pz: far end of Cpz and Mpz
+* ib: 1 uA sourced by bias_ref; vgf: reset gate from reset_bias
+.subckt csa_core VDD VSS ib vgf in out fb pz plate_small plate_big
+
+* local bias
+* NMOS unit w=1u l=16u at 1 uA: Vov near 0.33 V keeps gm2 small against gm1
+XMNB ib ib VSS VSS sg13_lv_nmos w=1u l=16u ng=1
+XMNP vbp ib VSS VSS sg13_lv_nmos w=1u l=16u ng=1
+* PMOS unit w=6u l=8u at 1 uA: Vov near 0.2 V, and L = 8 um doubles the load's output resistance
+XMPD vbp vbp VDD VDD sg13_lv_pmos w=6u l=8u ng=1
+* regulated cascode: the boost device holds the folding node at its own V_GS (near 0.4 V,
+* above M2's 0.27 V saturation) and multiplies the cascode's output resistance by its gain,
+* because a weak-inversion NMOS here has an intrinsic gain of only about 30 (DIBL)
+XMPC vcasc vbp VDD VDD sg13_lv_pmos w=6u l=8u ng=1
+XMB vcasc fold VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+* slows the boost loop below the folding-node pole
+XCB vcasc VSS cap_cmim w=8.11u l=8.11u
+* low-Vov NMOS diode for the follower sink, which has only 0.27 V at ss_cold
+XMPN vbn2 vbp VDD VDD sg13_lv_pmos w=6u l=8u ng=1
+XMN2 vbn2 vbn2 VSS VSS sg13_lv_nmos w=4u l=2u ng=1
+
+* input device, 19 uA = 22 uA in M2 less 3 uA in the load
+* w=620u l=0.5u from scripts/enc_sweep.tcl: Cox W L = 3.4 pF, I = 0.09 I_S (weak inversion)
+XM1 fold in VDD VDD sg13_lv_pmos w=620u l=0.5u ng=62
+
+* folding sink, 22 units
+XM2 fold ib VSS VSS sg13_lv_nmos w=22u l=16u ng=22
+
+* cascode at 3 uA in weak inversion, short L keeps the folding-node pole gm3/Cx near 35 MHz
+XM3 hiz vcasc fold VSS sg13_lv_nmos w=12u l=1u ng=2
+
+* PMOS load, 3 units: 3 uA keeps its output resistance near 6 MOhm, which sets A0
+XM4 hiz vbp VDD VDD sg13_lv_pmos w=18u l=8u ng=3
+
+* load compensation from the loop-gain pole analysis (doc/csa.rst)
+XCL VDD hiz cap_cmim w=14.1u l=14.1u
+
+* level-neutral follower: NMOS down, then PMOS up
+* The two shifts nearly cancel, so hiz idles about 0.38 V below VDD and the load
+* stays saturated, while out (and Cf, Mf, Cpz, Mpz) idles at the input's level.
+XMSN VDD hiz mid VSS sg13_lv_nmos w=20u l=1u ng=2
+XMSNS mid vbn2 VSS VSS sg13_lv_nmos w=16u l=2u ng=4
+* PMOS follower in its own n-well, tied to its source
+XMSP VSS mid out out sg13_lv_pmos w=20u l=0.5u ng=2
+XMSPS out vbp VDD VDD sg13_lv_pmos w=24u l=8u ng=4
+
+* feedback, 2 x 100 fF, top plates on the input
+XCF1 in fb cap_cmim w=8.11u l=8.11u
+XCF2 in fb cap_cmim w=8.11u l=8.11u
+
+* subthreshold reset, saturates at I0 near 250 pA
+* w=1u l=4u: large enough that Mf and Mpz match within about 5%
+XMF fb vgf in VDD sg13_lv_pmos w=1u l=4u ng=1
+
+* pole-zero network, N = 20: 40 units of 100 fF and 20 copies of Mf
+XCPZ1 pz out cap_cmim w=8.11u l=8.11u
+XCPZ2 pz out cap_cmim w=8.11u l=8.11u
+XCPZ3 pz out cap_cmim w=8.11u l=8.11u
+XCPZ4 pz out cap_cmim w=8.11u l=8.11u
+XCPZ5 pz out cap_cmim w=8.11u l=8.11u
+XCPZ6 pz out cap_cmim w=8.11u l=8.11u
+XCPZ7 pz out cap_cmim w=8.11u l=8.11u
+XCPZ8 pz out cap_cmim w=8.11u l=8.11u
+XCPZ9 pz out cap_cmim w=8.11u l=8.11u
+XCPZ10 pz out cap_cmim w=8.11u l=8.11u
+XCPZ11 pz out cap_cmim w=8.11u l=8.11u
+XCPZ12 pz out cap_cmim w=8.11u l=8.11u
+XCPZ13 pz out cap_cmim w=8.11u l=8.11u
+XCPZ14 pz out cap_cmim w=8.11u l=8.11u
+XCPZ15 pz out cap_cmim w=8.11u l=8.11u
+XCPZ16 pz out cap_cmim w=8.11u l=8.11u
+XCPZ17 pz out cap_cmim w=8.11u l=8.11u
+XCPZ18 pz out cap_cmim w=8.11u l=8.11u
+XCPZ19 pz out cap_cmim w=8.11u l=8.11u
+XCPZ20 pz out cap_cmim w=8.11u l=8.11u
+XCPZ21 pz out cap_cmim w=8.11u l=8.11u
+XCPZ22 pz out cap_cmim w=8.11u l=8.11u
+XCPZ23 pz out cap_cmim w=8.11u l=8.11u
+XCPZ24 pz out cap_cmim w=8.11u l=8.11u
+XCPZ25 pz out cap_cmim w=8.11u l=8.11u
+XCPZ26 pz out cap_cmim w=8.11u l=8.11u
+XCPZ27 pz out cap_cmim w=8.11u l=8.11u
+XCPZ28 pz out cap_cmim w=8.11u l=8.11u
+XCPZ29 pz out cap_cmim w=8.11u l=8.11u
+XCPZ30 pz out cap_cmim w=8.11u l=8.11u
+XCPZ31 pz out cap_cmim w=8.11u l=8.11u
+XCPZ32 pz out cap_cmim w=8.11u l=8.11u
+XCPZ33 pz out cap_cmim w=8.11u l=8.11u
+XCPZ34 pz out cap_cmim w=8.11u l=8.11u
+XCPZ35 pz out cap_cmim w=8.11u l=8.11u
+XCPZ36 pz out cap_cmim w=8.11u l=8.11u
+XCPZ37 pz out cap_cmim w=8.11u l=8.11u
+XCPZ38 pz out cap_cmim w=8.11u l=8.11u
+XCPZ39 pz out cap_cmim w=8.11u l=8.11u
+XCPZ40 pz out cap_cmim w=8.11u l=8.11u
+XMPZ1 out vgf pz VDD sg13_lv_pmos w=1u l=4u ng=1
+XMPZ2 out vgf pz VDD sg13_lv_pmos w=1u l=4u ng=1
+XMPZ3 out vgf pz VDD sg13_lv_pmos w=1u l=4u ng=1
+XMPZ4 out vgf pz VDD sg13_lv_pmos w=1u l=4u ng=1
+XMPZ5 out vgf pz VDD sg13_lv_pmos w=1u l=4u ng=1
+XMPZ6 out vgf pz VDD sg13_lv_pmos w=1u l=4u ng=1
+XMPZ7 out vgf pz VDD sg13_lv_pmos w=1u l=4u ng=1
+XMPZ8 out vgf pz VDD sg13_lv_pmos w=1u l=4u ng=1
+XMPZ9 out vgf pz VDD sg13_lv_pmos w=1u l=4u ng=1
+XMPZ10 out vgf pz VDD sg13_lv_pmos w=1u l=4u ng=1
+XMPZ11 out vgf pz VDD sg13_lv_pmos w=1u l=4u ng=1
+XMPZ12 out vgf pz VDD sg13_lv_pmos w=1u l=4u ng=1
+XMPZ13 out vgf pz VDD sg13_lv_pmos w=1u l=4u ng=1
+XMPZ14 out vgf pz VDD sg13_lv_pmos w=1u l=4u ng=1
+XMPZ15 out vgf pz VDD sg13_lv_pmos w=1u l=4u ng=1
+XMPZ16 out vgf pz VDD sg13_lv_pmos w=1u l=4u ng=1
+XMPZ17 out vgf pz VDD sg13_lv_pmos w=1u l=4u ng=1
+XMPZ18 out vgf pz VDD sg13_lv_pmos w=1u l=4u ng=1
+XMPZ19 out vgf pz VDD sg13_lv_pmos w=1u l=4u ng=1
+XMPZ20 out vgf pz VDD sg13_lv_pmos w=1u l=4u ng=1
+
+* test injection, 1 and 6 units of 16 fF
+XCI1 in plate_small cap_cmim w=3.214u l=3.214u
+XCI2 in plate_big cap_cmim w=3.214u l=3.214u
+XCI3 in plate_big cap_cmim w=3.214u l=3.214u
+XCI4 in plate_big cap_cmim w=3.214u l=3.214u
+XCI5 in plate_big cap_cmim w=3.214u l=3.214u
+XCI6 in plate_big cap_cmim w=3.214u l=3.214u
+XCI7 in plate_big cap_cmim w=3.214u l=3.214u
+
+* estimated wire loads
+Cwin in VSS 60f
+Cwhiz hiz VSS 15f
+Cwout out VSS 40f
+Cwfold fold VSS 20f
+* n-well of the PMOS follower, which sits on out
+Cwell out VSS 30f
+Cwmid mid VSS 10f
+.ends csa_core

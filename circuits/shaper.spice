@@ -1,0 +1,44 @@
+* CR-RC shaper
+
+* pz: far end of the CSA's pole-zero network; shaped: output, baseline 0.15 to 0.6 V
+* ga: gain-stage output; fb: far end of R2 and C2, tied to ga by the channel
+* ib: 1 uA sourced by bias_ref
+.subckt shaper VDD VSS ib pz shaped ga fb
+
+* local bias from one NMOS unit
+XMNB ib ib VSS VSS sg13_lv_nmos w=1u l=16u ng=1
+
+* series R1, tau = R1 Cpz = 170k x 4 pF = 0.68 us; it also keeps Cpz off the CSA follower
+XR1 pz vg VSS rhigh w=0.5u l=52.4u b=0
+
+* input device at M1's current density (4.9 uA in 16 fingers against 19 uA in 62)
+* so that vg sits within mV of the CSA input and Mpz sees Mf's bias
+XMSH ga vg VDD VDD sg13_lv_pmos w=160u l=0.5u ng=16
+
+* sink, 5 units of 1 uA; long L for output resistance
+XMSK ga ib VSS VSS sg13_lv_nmos w=5u l=16u ng=5
+
+* feedback, tau = R2 C2 = 2.55 MOhm x 267 fF = 0.68 us
+* C2 = 3 units of 89 fF sets 300 mV for 90,000 e- with N = 20, after the CSA's
+* charge loss, the follower's gain and the ballistic deficit of the CSA rise
+XCF1 vg fb cap_cmim w=7.65u l=7.65u
+XCF2 vg fb cap_cmim w=7.65u l=7.65u
+XCF3 vg fb cap_cmim w=7.65u l=7.65u
+XR2 vg fb VSS rhigh w=0.5u l=785u b=0
+
+* baseline shift: 100 nA into vg drops 0.26 V across R2, so ga idles near vg - 0.26 V
+* and has room above it for the 0.39 V peak at the fast corner
+* 10:1 mirror of 1 uA, same L in both halves
+XMPD vbp vbp VDD VDD sg13_lv_pmos w=10u l=10u ng=10
+XMNP vbp ib VSS VSS sg13_lv_nmos w=1u l=16u ng=1
+XMSH1 vg vbp VDD VDD sg13_lv_pmos w=1u l=10u ng=1
+
+* output follower, 3 uA, W/L = 30 in weak inversion; its source sits low, so the body effect is small
+XMSF VDD ga shaped VSS sg13_lv_nmos w=60u l=2u ng=6
+XMSS shaped ib VSS VSS sg13_lv_nmos w=3u l=16u ng=3
+
+* estimated wire loads
+Cwvg vg VSS 20f
+Cwga ga VSS 15f
+Cwsh shaped VSS 30f
+.ends shaper

@@ -1,0 +1,142 @@
+#!/usr/bin/env tclsh
+# Bench figures from ngspice output
+
+# usage: tclsh scripts/figures.tcl BENCH ?DIR?
+# DIR defaults to $SIGNOFF_DIR. Prints "name = value" lines; exits non-zero on any
+# missing or unreadable input.
+
+source [file join [file dirname [info script]] measure.tcl]
+
+set electron 1.602177e-19
+
+# Shaped-pulse figures of one event: {baseline peak peak_time}
+proc pulse_shape {times values t_event} {
+    set baseline [measure::mean $times $values [expr {$t_event - 5e-6}] $t_event]
+    lassign [measure::peak $times $values $t_event [expr {$t_event + 5e-6}]] peak_time peak
+    return [list $baseline $peak $peak_time]
+}
+
+proc bench_pulse {dir} {
+    global electron
+    set scalars [measure::read_scalars [file join $dir pulse.par]]
+    set table [measure::read_table [file join $dir pulse.dat]]
+    set times [measure::column $table time]
+    set shaped [measure::column $table v(shaped)]
+    set hit [measure::column $table v(hit)]
+    set t_event [measure::scalar $scalars t_event]
+    set charge [expr {[measure::scalar $scalars charge_e] * $electron}]
+    set vddd [measure::scalar $scalars vddd_level]
+
+    lassign [pulse_shape $times $shaped $t_event] baseline peak peak_time
+    set amplitude [expr {$peak - $baseline}]
+    if {$amplitude <= 0} { error "pulse: no positive peak after the event" }
+
+    # baseline 10 us after the event, and the deepest dip after the peak, in % of this peak
+    set later [measure::value_at $times $shaped [expr {$t_event + 10e-6}]]
+    lassign [measure::extreme $times $shaped $peak_time [lindex $times end] min] -> dip
+    set undershoot [expr {max(0.0, $baseline - $dip)}]
+
+    measure::figure peak_mv [expr {$amplitude * 1e3}]
+    measure::figure peaking_us [expr {($peak_time - $t_event) * 1e6}]
+    measure::figure gain_mv_per_fc [expr {$amplitude * 1e3 / ($charge * 1e15)}]
+    measure::figure baseline_pct [expr {abs($later - $baseline) / $amplitude * 100.0}]
+    measure::figure undershoot_pct [expr {$undershoot / $amplitude * 100.0}]
+    measure::figure hits [measure::rising_edges $times $hit [expr {$vddd / 2.0}] [expr {$vddd / 10.0}]]
+}
+
+proc bench_linearity {dir} {
+    global electron
+    set scalars [measure::read_scalars [file join $dir linearity.par]]
+    set t_event [measure::scalar $scalars t_event]
+    set count [expr {int([measure::scalar $scalars runs])}]
+    if {$count < 3} { error "linearity: only $count runs" }
+    set charges {}
+    set peaks {}
+    for {set run 1} {$run <= $count} {incr run} {
+        set table [measure::read_table [file join $dir linearity_$run.dat]]
+        set times [measure::column $table time]
+        set shaped [measure::column $table v(shaped)]
+        lassign [pulse_shape $times $shaped $t_event] baseline peak
+        lappend charges [measure::scalar $scalars charge_$run]
+        lappend peaks [expr {$peak - $baseline}]
+    }
+
+    # full scale is the largest charge's peak
+    lassign [measure::line_residual $charges $peaks] worst slope offset
+    set full_scale [lindex [lsort -real $peaks] end]
+    measure::figure nonlinearity_pct [expr {$worst / $full_scale * 100.0}]
+    measure::figure slope_uv_per_e [expr {$slope * 1e6}]
+}
+
+proc bench_noise {dir} {
+    set scalars [measure::read_scalars [file join $dir noise.par]]
+    set table [measure::read_table [file join $dir noise.dat]]
+    set times [measure::column $table time]
+    set shaped [measure::column $table v(shaped)]
+    set t_event [measure::scalar $scalars t_event]
+    set electrons [measure::scalar $scalars charge_e]
+    set rms [measure::scalar $scalars onoise_total]
+    lassign [pulse_shape $times $shaped $t_event] baseline peak
+    set per_electron [expr {($peak - $baseline) / $electrons}]
+    if {$per_electron <= 0} { error "noise: no positive reference peak" }
+    measure::figure output_noise_uv [expr {$rms * 1e6}]
+    measure::figure enc_e [expr {$rms / $per_electron}]
+}
+
+proc loop_margin {file} {
+    set table [measure::read_table $file]
+    return [measure::phase_margin [measure::column $table frequency] \
+        [measure::column $table t_re] [measure::column $table t_im]]
+}
+
+proc bench_loop {dir} {
+    lassign [loop_margin [file join $dir loop_detector.dat]] margin crossing
+    measure::figure pm_detector_deg $margin
+    measure::figure crossing_detector_mhz [expr {$crossing * 1e-6}]
+    lassign [loop_margin [file join $dir loop_no_detector.dat]] margin crossing
+    measure::figure pm_no_detector_deg $margin
+    measure::figure crossing_no_detector_mhz [expr {$crossing * 1e-6}]
+}
+
+proc bench_shaper_loop {dir} {
+    lassign [loop_margin [file join $dir shaper_loop.dat]] margin crossing
+    measure::figure pm_deg $margin
+    measure::figure crossing_mhz [expr {$crossing * 1e-6}]
+}
+
+proc bench_power {dir} {
+    set scalars [measure::read_scalars [file join $dir power.par]]
+    set table [measure::read_table [file join $dir power.dat]]
+    set times [measure::column $table time]
+    set from [measure::scalar $scalars from]
+    set to [lindex $times end]
+    # supply currents are negative out of the sources' positive terminals
+    set analog [expr {-[measure::mean $times [measure::column $table i(vdd)] $from $to]}]
+    set digital [expr {-[measure::mean $times [measure::column $table i(vddd)] $from $to]}]
+    set power [expr {$analog * [measure::scalar $scalars vdd_level] + $digital * [measure::scalar $scalars vddd_level]}]
+    measure::figure vdd_ua [expr {$analog * 1e6}]
+    measure::figure vddd_ua [expr {$digital * 1e6}]
+    measure::figure power_uw [expr {$power * 1e6}]
+}
+
+if {[llength $argv] < 1 || [llength $argv] > 2} {
+    puts stderr "usage: figures.tcl BENCH ?DIR?"
+    exit 2
+}
+set bench [lindex $argv 0]
+if {[llength $argv] == 2} {
+    set dir [lindex $argv 1]
+} elseif {[info exists ::env(SIGNOFF_DIR)]} {
+    set dir $::env(SIGNOFF_DIR)
+} else {
+    puts stderr "figures: no folder given and SIGNOFF_DIR is unset"
+    exit 2
+}
+if {[info commands bench_$bench] eq ""} {
+    puts stderr "figures: unknown bench '$bench'"
+    exit 2
+}
+if {[catch {bench_$bench $dir} message]} {
+    puts stderr "figures: $bench: $message"
+    exit 1
+}

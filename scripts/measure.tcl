@@ -1,0 +1,231 @@
+# Waveform measurements for the benches
+
+namespace eval measure {}
+
+# Reads an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+# Returns a dict: names -> list of column names, and each name -> its column.
+proc measure::read_table {file} {
+    if {![file readable $file]} {
+        error "measure: $file is missing"
+    }
+    set handle [open $file]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    if {[llength $lines] < 3} {
+        error "measure: $file holds no data"
+    }
+    set names [lindex $lines 0]
+    set width [llength $names]
+    if {$width < 2} {
+        error "measure: $file has no vector names on its first line"
+    }
+    set table [dict create names $names]
+    foreach name $names { dict set table $name {} }
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[llength $line] != $width} {
+            error "measure: $file line $number has [llength $line] fields, not $width"
+        }
+        foreach name $names field $line {
+            if {![string is double -strict $field]} {
+                error "measure: $file line $number: '$field' is not a number"
+            }
+            dict lappend table $name $field
+        }
+    }
+    return $table
+}
+
+# Reads "name = value" lines, as ngspice's print writes them
+proc measure::read_scalars {file} {
+    if {![file readable $file]} {
+        error "measure: $file is missing"
+    }
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} continue
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value] || ![string is double -strict $value]} {
+            error "measure: $file: cannot read '$line'"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+proc measure::scalar {values name} {
+    if {![dict exists $values $name]} {
+        error "measure: scalar '$name' is missing"
+    }
+    return [dict get $values $name]
+}
+
+proc measure::column {table name} {
+    if {![dict exists $table $name]} {
+        error "measure: vector '$name' is missing (have [dict get $table names])"
+    }
+    return [dict get $table $name]
+}
+
+# Linear interpolation of y at x, within the sampled range
+proc measure::value_at {xs ys x} {
+    set count [llength $xs]
+    if {$count == 0 || $x < [lindex $xs 0] || $x > [lindex $xs end]} {
+        error "measure: $x lies outside the sampled range"
+    }
+    set low 0
+    set high [expr {$count - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $xs $middle] <= $x} { set low $middle } else { set high $middle }
+    }
+    set x0 [lindex $xs $low]
+    set x1 [lindex $xs $high]
+    set y0 [lindex $ys $low]
+    set y1 [lindex $ys $high]
+    if {$x1 == $x0} { return $y0 }
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+}
+
+# Time-weighted mean of y over [from, to]
+proc measure::mean {xs ys from to} {
+    if {$to <= $from} { error "measure: empty window $from to $to" }
+    set area 0.0
+    set previous_x $from
+    set previous_y [value_at $xs $ys $from]
+    foreach x $xs y $ys {
+        if {$x <= $from} continue
+        if {$x >= $to} break
+        set area [expr {$area + 0.5 * ($y + $previous_y) * ($x - $previous_x)}]
+        set previous_x $x
+        set previous_y $y
+    }
+    set last [value_at $xs $ys $to]
+    set area [expr {$area + 0.5 * ($last + $previous_y) * ($to - $previous_x)}]
+    return [expr {$area / ($to - $from)}]
+}
+
+# Largest (kind max) or smallest (kind min) sample in [from, to]; returns {x y}
+proc measure::extreme {xs ys from to kind} {
+    set best ""
+    foreach x $xs y $ys {
+        if {$x < $from || $x > $to} continue
+        if {$best eq "" || ($kind eq "max" && $y > [lindex $best 1]) || ($kind eq "min" && $y < [lindex $best 1])} {
+            set best [list $x $y]
+        }
+    }
+    if {$best eq ""} { error "measure: no sample between $from and $to" }
+    return $best
+}
+
+# Peak of a sampled pulse, refined by a parabola through the top three samples
+proc measure::peak {xs ys from to} {
+    set index -1
+    set top ""
+    set position 0
+    foreach x $xs y $ys {
+        if {$x >= $from && $x <= $to && ($top eq "" || $y > $top)} {
+            set top $y
+            set index $position
+        }
+        incr position
+    }
+    if {$index < 0} { error "measure: no sample between $from and $to" }
+    if {$index == 0 || $index == [llength $xs] - 1} {
+        return [list [lindex $xs $index] $top]
+    }
+    lassign [lrange $xs [expr {$index - 1}] [expr {$index + 1}]] x0 x1 x2
+    lassign [lrange $ys [expr {$index - 1}] [expr {$index + 1}]] y0 y1 y2
+    set denominator [expr {($x0 - $x1) * ($x0 - $x2) * ($x1 - $x2)}]
+    if {$denominator == 0} { return [list $x1 $y1] }
+    set a [expr {($x2 * ($y1 - $y0) + $x1 * ($y0 - $y2) + $x0 * ($y2 - $y1)) / $denominator}]
+    set b [expr {($x2 * $x2 * ($y0 - $y1) + $x1 * $x1 * ($y2 - $y0) + $x0 * $x0 * ($y1 - $y2)) / $denominator}]
+    set c [expr {($x1 * $x2 * ($x1 - $x2) * $y0 + $x2 * $x0 * ($x2 - $x0) * $y1 + $x0 * $x1 * ($x0 - $x1) * $y2) / $denominator}]
+    if {$a >= 0} { return [list $x1 $y1] }
+    set vertex [expr {-$b / (2.0 * $a)}]
+    if {$vertex < $x0 || $vertex > $x2} { return [list $x1 $y1] }
+    return [list $vertex [expr {$a * $vertex * $vertex + $b * $vertex + $c}]]
+}
+
+# Rising crossings of level, with a hysteresis band so that one slow edge counts once
+proc measure::rising_edges {xs ys level {band 0.0}} {
+    set count 0
+    set state ""
+    foreach y $ys {
+        if {$state eq ""} {
+            set state [expr {$y > $level ? "high" : "low"}]
+            continue
+        }
+        if {$state eq "low" && $y > $level + $band} {
+            incr count
+            set state high
+        } elseif {$state eq "high" && $y < $level - $band} {
+            set state low
+        }
+    }
+    return $count
+}
+
+# Least-squares line through the points; returns the largest absolute residual
+proc measure::line_residual {xs ys} {
+    set count [llength $xs]
+    if {$count < 3 || $count != [llength $ys]} {
+        error "measure: a line fit needs three or more points with equal x and y counts"
+    }
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach x $xs y $ys {
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set denominator [expr {$count * $sxx - $sx * $sx}]
+    if {$denominator == 0} { error "measure: a line fit needs distinct x values" }
+    set slope [expr {($count * $sxy - $sx * $sy) / $denominator}]
+    set offset [expr {($sy - $slope * $sx) / $count}]
+    set worst 0.0
+    foreach x $xs y $ys {
+        set residual [expr {abs($y - ($offset + $slope * $x))}]
+        if {$residual > $worst} { set worst $residual }
+    }
+    return [list $worst $slope $offset]
+}
+
+# Phase margin of a loop gain given as real and imaginary parts over frequency.
+# The gain must start above 1; the phase is unwrapped from the lowest frequency,
+# where a negative-feedback loop has a phase near 0. Returns {margin_deg crossing_hz}.
+proc measure::phase_margin {frequencies reals imaginaries} {
+    set pi [expr {acos(-1.0)}]
+    set previous_phase ""
+    set previous ""
+    foreach f $frequencies re $reals im $imaginaries {
+        set magnitude [expr {hypot($re, $im)}]
+        set phase [expr {atan2($im, $re) * 180.0 / $pi}]
+        if {$previous_phase ne ""} {
+            while {$phase - $previous_phase > 180.0} { set phase [expr {$phase - 360.0}] }
+            while {$phase - $previous_phase < -180.0} { set phase [expr {$phase + 360.0}] }
+        }
+        if {$previous eq "" && $magnitude <= 1.0} {
+            error "measure: the loop gain is below 1 at the lowest frequency"
+        }
+        if {$previous ne ""} {
+            lassign $previous f0 m0 p0
+            if {$m0 > 1.0 && $magnitude <= 1.0} {
+                set share [expr {log($m0) / (log($m0) - log($magnitude))}]
+                set crossing [expr {exp(log($f0) + $share * (log($f) - log($f0)))}]
+                set phase_at [expr {$p0 + $share * ($phase - $p0)}]
+                return [list [expr {180.0 + $phase_at}] $crossing]
+            }
+        }
+        set previous [list $f $magnitude $phase]
+        set previous_phase $phase
+    }
+    error "measure: the loop gain never falls to 1"
+}
+
+proc measure::figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}

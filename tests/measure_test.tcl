@@ -1,0 +1,200 @@
+#!/usr/bin/env tclsh
+# Tests of the bench measurements
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts measure.tcl]
+set cases [file join $root tests cases]
+set work [file join $root build tests measure]
+file delete -force $work
+file mkdir $work
+
+set failures 0
+set checks 0
+
+proc check {name condition} {
+    global failures checks
+    incr checks
+    if {$condition} {
+        puts "  pass  $name"
+    } else {
+        puts "  FAIL  $name"
+        incr failures
+    }
+}
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance}]
+}
+
+proc fails {script} {
+    return [catch {uplevel 1 $script}]
+}
+
+proc write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# Writes a wrdata-style table from a list of column names and rows
+proc write_table {path names rows} {
+    set lines [list [join $names "  "]]
+    foreach row $rows { lappend lines [join [lmap value $row {format %.9e $value}] "  "] }
+    write_file $path "[join $lines \n]\n"
+}
+
+# CR-RC pulse of amplitude 1 peaking at tau after t0, on a baseline
+proc crrc {t t0 tau amplitude baseline} {
+    if {$t <= $t0} { return $baseline }
+    set x [expr {($t - $t0) / $tau}]
+    return [expr {$baseline + $amplitude * $x * exp(1.0 - $x)}]
+}
+
+puts "reading tables"
+check "a missing file fails" [fails {measure::read_table [file join $cases no_such_file.dat]}]
+check "a garbled number fails" [fails {measure::read_table [file join $cases garbled.dat]}]
+check "a short row fails" [fails {measure::read_table [file join $cases short_row.dat]}]
+check "a file without data fails" [fails {measure::read_table [file join $cases empty.dat]}]
+check "a garbled scalar fails" [fails {measure::read_scalars [file join $cases garbled.par]}]
+set table [measure::read_table [file join $cases ramp.dat]]
+check "columns are read by name" [expr {[measure::column $table v(out)] eq {0.0 1.0 2.0 3.0}}]
+check "an unknown column fails" [fails {measure::column $table v(nothing)}]
+
+puts "interpolation and means"
+set xs {0 1 2 3}
+set ys {0 10 20 30}
+check "value between samples" [near [measure::value_at $xs $ys 1.5] 15.0 1e-12]
+check "value outside the range fails" [fails {measure::value_at $xs $ys 3.5}]
+check "mean of a ramp over a window" [near [measure::mean $xs $ys 1.0 3.0] 20.0 1e-12]
+check "an empty window fails" [fails {measure::mean $xs $ys 2.0 2.0}]
+
+puts "extremes in both orders"
+check "max of a rising list" [expr {[lindex [measure::extreme {0 1 2} {1 2 3} 0 2 max] 1] == 3}]
+check "max of a falling list" [expr {[lindex [measure::extreme {0 1 2} {3 2 1} 0 2 max] 1] == 3}]
+check "min of a rising list" [expr {[lindex [measure::extreme {0 1 2} {1 2 3} 0 2 min] 1] == 1}]
+check "min of a falling list" [expr {[lindex [measure::extreme {0 1 2} {3 2 1} 0 2 min] 1] == 1}]
+
+puts "peak of a sampled CR-RC pulse"
+set times {}
+set values {}
+for {set step 0} {$step <= 600} {incr step} {
+    set t [expr {$step * 50e-9}]
+    lappend times $t
+    lappend values [crrc $t 10e-6 0.8e-6 0.25 0.4]
+}
+lassign [measure::peak $times $values 10e-6 15e-6] peak_time peak
+check "peak height within 0.1%" [near $peak 0.65 0.00025]
+check "peak time within 10 ns" [near $peak_time 10.8e-6 10e-9]
+
+puts "rising edges"
+set times {}
+set values {}
+for {set step 0} {$step < 400} {incr step} {
+    lappend times $step
+    set level [expr {($step / 50) % 2 ? 1.2 : 0.0}]
+    # chatter near the threshold on each edge must count once
+    if {$step % 50 == 1} { set level 0.62 }
+    lappend values $level
+}
+check "four rising edges of a square wave" [expr {[measure::rising_edges $times $values 0.6 0.12] == 4}]
+set inverted [lmap value $values {expr {1.2 - $value}}]
+check "the inverted wave counts its three rises, not its falls" [expr {[measure::rising_edges $times $inverted 0.6 0.12] == 3}]
+check "a wave that starts high counts only later rises" [expr {[measure::rising_edges {0 1 2} {1.2 0 1.2} 0.6 0.12] == 1}]
+
+puts "line fit"
+lassign [measure::line_residual {0 1 2} {0 1 0}] worst slope offset
+check "residual of a three-point bump is 2/3" [near $worst [expr {2.0 / 3.0}] 1e-12]
+lassign [measure::line_residual {0 1 2 3} {0 2 4 6}] worst slope offset
+check "an exact line leaves no residual" [near $worst 0.0 1e-12]
+check "slope of an exact line" [near $slope 2.0 1e-12]
+lassign [measure::line_residual {0 1 2 3 4} {0.5 1 2 3 4}] first
+lassign [measure::line_residual {0 1 2 3 4} {0 1 2 3 3.5}] last
+check "a deviation at the start is found" [near $first 0.2 1e-9]
+check "a deviation at the end is found" [near $last 0.2 1e-9]
+check "a fit of two points fails" [fails {measure::line_residual {0 1} {0 1}}]
+
+puts "phase margin"
+# two poles at 1 kHz and 1 MHz, gain 1000: crossing and margin by bisection here
+proc two_pole {f} {
+    set w1 [expr {$f / 1e3}]
+    set w2 [expr {$f / 1e6}]
+    set real [expr {1.0 - $w1 * $w2}]
+    set imaginary [expr {-($w1 + $w2)}]
+    set scale [expr {1000.0 / ($real * $real + $imaginary * $imaginary)}]
+    return [list [expr {$scale * $real}] [expr {$scale * $imaginary}]]
+}
+set low 1e3
+set high 1e8
+for {set iteration 0} {$iteration < 200} {incr iteration} {
+    set middle [expr {sqrt($low * $high)}]
+    lassign [two_pole $middle] re im
+    if {hypot($re, $im) > 1.0} { set low $middle } else { set high $middle }
+}
+set pi [expr {acos(-1.0)}]
+set expected [expr {180.0 - (atan($middle / 1e3) + atan($middle / 1e6)) * 180.0 / $pi}]
+set frequencies {}
+set reals {}
+set imaginaries {}
+for {set step 0} {$step <= 240} {incr step} {
+    set f [expr {10.0 ** (1.0 + $step / 40.0)}]
+    lassign [two_pole $f] re im
+    lappend frequencies $f
+    lappend reals $re
+    lappend imaginaries $im
+}
+lassign [measure::phase_margin $frequencies $reals $imaginaries] margin crossing
+check "two-pole margin within 0.5 degree" [near $margin $expected 0.5]
+check "two-pole crossing within 2%" [near [expr {$crossing / $middle}] 1.0 0.02]
+# poles at 1 kHz, 10 kHz and 10 kHz with gain 1e5 cross near 215 kHz at about -264 degrees
+set reals3 {}
+set imaginaries3 {}
+foreach f $frequencies {
+    set real 1e5
+    set imaginary 0.0
+    foreach pole {1e3 1e4 1e4} {
+        set w [expr {$f / $pole}]
+        set denominator [expr {1.0 + $w * $w}]
+        set next_real [expr {($real + $imaginary * $w) / $denominator}]
+        set imaginary [expr {($imaginary - $real * $w) / $denominator}]
+        set real $next_real
+    }
+    lappend reals3 $real
+    lappend imaginaries3 $imaginary
+}
+lassign [measure::phase_margin $frequencies $reals3 $imaginaries3] margin3 crossing3
+check "an unstable three-pole loop gives a margin near -84 degrees" [near $margin3 -84.0 2.0]
+check "a loop gain below 1 at the start fails" [fails {measure::phase_margin {1 2} {0.5 0.4} {0 0}}]
+
+puts "pulse figures end to end"
+set dir [file join $work pulse]
+file mkdir $dir
+set rows {}
+for {set step 0} {$step <= 1200} {incr step} {
+    set t [expr {$step * 50e-9}]
+    set shaped [crrc $t 20e-6 0.9e-6 0.3 0.45]
+    # a small negative tail after 15 us stands for undershoot, 1% of the peak
+    if {$t > 35e-6} { set shaped [expr {$shaped - 0.003}] }
+    set hit [expr {$shaped > 0.5167 ? 1.2 : 0.0}]
+    lappend rows [list $t $shaped $hit]
+}
+write_table [file join $dir pulse.dat] {time v(shaped) v(hit)} $rows
+write_file [file join $dir pulse.par] "baseline = 4.5e-01\nthreshold = 5.167e-01\nvddd_level = 1.2\nt_event = 20e-6\ncharge_e = 90000\n"
+set output [exec tclsh [file join $root scripts figures.tcl] pulse $dir]
+puts [string trim $output]
+regexp {peak_mv = (\S+)} $output -> peak_mv
+regexp {peaking_us = (\S+)} $output -> peaking_us
+regexp {undershoot_pct = (\S+)} $output -> undershoot_pct
+regexp {hits = (\S+)} $output -> hits
+regexp {gain_mv_per_fc = (\S+)} $output -> gain
+check "pulse peak 300 mV" [near $peak_mv 300.0 0.5]
+check "pulse peaking 0.9 us" [near $peaking_us 0.9 0.01]
+check "pulse undershoot 1%" [near $undershoot_pct 1.0 0.05]
+check "pulse counts one hit" [expr {$hits == 1}]
+check "pulse gain 20.8 mV/fC" [near $gain 20.805 0.05]
+write_file [file join $dir pulse.par] "baseline = 4.5e-01\nt_event = twenty\n"
+check "a garbled parameter file fails" [catch {exec tclsh [file join $root scripts figures.tcl] pulse $dir}]
+file delete [file join $dir pulse.dat]
+check "a missing waveform fails" [catch {exec tclsh [file join $root scripts figures.tcl] pulse $dir}]
+
+puts "$checks checks, $failures failed"
+exit [expr {$failures > 0}]
