@@ -37,8 +37,9 @@ foreach charge 3000 6000 10000 20000 35000 50000 70000 90000
   alter @Iq[pulse] = [ 0 $&amplitude 10u 1n 1n 4n 1 ]
   save shaped
   tran 10n 25u 0 50n
-  wrdata linearity_$&run.dat v(shaped)
-  echo "charge_$&run = $charge" >> linearity.par
+  set tag = "$&run"
+  wrdata linearity_{$tag}.dat v(shaped)
+  echo "charge_{$tag} = $charge" >> linearity.par
 end
 echo "runs = $&run" >> linearity.par
 .endc

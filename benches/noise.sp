@@ -14,7 +14,7 @@ Cdet det VDD 50p
 Ileak 0 det 10p
 Rsrc det in 50
 * reference event, 90,000 e- at 10 us
-Iq 0 det pulse(0 2.8837u 10u 1n 1n 4n 1)
+Iq 0 det dc 0 ac 1 pulse(0 2.8837u 10u 1n 1n 4n 1)
 
 Xch VDD VDDD 0 in shaped hit vth test_level inj_small inj_big maaqfe_channel
 Cload shaped 0 1p

@@ -8,7 +8,11 @@
 * local bias
 * NMOS unit w=1u l=16u at 1 uA: Vov near 0.33 V keeps gm2 small against gm1
 XMNB ib ib VSS VSS sg13_lv_nmos w=1u l=16u ng=1
-XMNP vbp ib VSS VSS sg13_lv_nmos w=1u l=16u ng=1
+* M2 copies the reference 22 times, noise and all: a 6 MOhm, 4 pF low-pass (plus M2's own
+* 3 pF of gate) takes the reference's noise out of the shaping band (4 kHz)
+XRFN ib vbn VSS rhigh w=0.5u l=1851u b=0
+XCFN vbn VSS cap_cmim w=51.6u l=51.6u
+XMNP vbp vbn VSS VSS sg13_lv_nmos w=1u l=16u ng=1
 * PMOS unit w=6u l=8u at 1 uA: Vov near 0.2 V, and L = 8 um doubles the load's output resistance
 XMPD vbp vbp VDD VDD sg13_lv_pmos w=6u l=8u ng=1
 * regulated cascode: the boost device holds the folding node at its own V_GS (near 0.4 V,
@@ -27,7 +31,7 @@ XMN2 vbn2 vbn2 VSS VSS sg13_lv_nmos w=4u l=2u ng=1
 XM1 fold in VDD VDD sg13_lv_pmos w=620u l=0.5u ng=62
 
 * folding sink, 22 units
-XM2 fold ib VSS VSS sg13_lv_nmos w=22u l=16u ng=22
+XM2 fold vbn VSS VSS sg13_lv_nmos w=22u l=16u ng=22
 
 * cascode at 3 uA in weak inversion, short L keeps the folding-node pole gm3/Cx near 35 MHz
 XM3 hiz vcasc fold VSS sg13_lv_nmos w=12u l=1u ng=2

@@ -18,15 +18,16 @@ XMSH ga vg VDD VDD sg13_lv_pmos w=160u l=0.5u ng=16
 * sink, 5 units of 1 uA; long L for output resistance
 XMSK ga ib VSS VSS sg13_lv_nmos w=5u l=16u ng=5
 
-* feedback, tau = R2 C2 = 2.55 MOhm x 267 fF = 0.68 us
-* C2 = 3 units of 89 fF sets 300 mV for 90,000 e- with N = 20, after the CSA's
-* charge loss, the follower's gain and the ballistic deficit of the CSA rise
-XCF1 vg fb cap_cmim w=7.65u l=7.65u
-XCF2 vg fb cap_cmim w=7.65u l=7.65u
-XCF3 vg fb cap_cmim w=7.65u l=7.65u
-XR2 vg fb VSS rhigh w=0.5u l=785u b=0
+* feedback, tau = R2 C2 = 2.83 MOhm x 240 fF = 0.68 us
+* C2 = 3 units of 80 fF sets 300 mV for 90,000 e- with N = 20, after the CSA's
+* charge loss, the follower's gain (near 0.85 with its body effect) and the
+* ballistic deficit of the CSA rise
+XCF1 vg fb cap_cmim w=7.25u l=7.25u
+XCF2 vg fb cap_cmim w=7.25u l=7.25u
+XCF3 vg fb cap_cmim w=7.25u l=7.25u
+XR2 vg fb VSS rhigh w=0.5u l=874u b=0
 
-* baseline shift: 100 nA into vg drops 0.26 V across R2, so ga idles near vg - 0.26 V
+* baseline shift: 100 nA into vg drops 0.28 V across R2, so ga idles near vg - 0.28 V
 * and has room above it for the 0.39 V peak at the fast corner
 * 10:1 mirror of 1 uA, same L in both halves
 XMPD vbp vbp VDD VDD sg13_lv_pmos w=10u l=10u ng=10
