@@ -28,10 +28,11 @@ Xbb inj_big 0 VTST 0 sg13g2_buf_1
 
 .control
 * set the threshold as a tester would: baseline plus 20,000 e- at the typical 3.333 uV/e-
-op
-let baseline = v(shaped)
+save shaped vddd
+tran 50n 5u 0 100n
+meas tran baseline avg v(shaped) from=3u to=5u
+meas tran vddd_level avg v(vddd) from=3u to=5u
 let threshold = baseline + 0.06667
-let vddd_level = v(vddd)
 print baseline threshold vddd_level > pulse.par
 echo "t_event = 20e-6" >> pulse.par
 echo "charge_e = 90000" >> pulse.par

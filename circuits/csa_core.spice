@@ -13,17 +13,22 @@ XMNB ib ib VSS VSS sg13_lv_nmos w=1u l=16u ng=1
 XRFN ib vbn VSS rhigh w=0.5u l=1851u b=0
 XCFN vbn VSS cap_cmim w=51.6u l=51.6u
 XMNP vbp vbn VSS VSS sg13_lv_nmos w=1u l=16u ng=1
-* PMOS unit w=6u l=8u at 1 uA: Vov near 0.2 V, and L = 8 um doubles the load's output resistance
-XMPD vbp vbp VDD VDD sg13_lv_pmos w=6u l=8u ng=1
-* regulated cascode: the boost device holds the folding node at its own V_GS (near 0.4 V,
-* above M2's 0.27 V saturation) and multiplies the cascode's output resistance by its gain,
-* because a weak-inversion NMOS here has an intrinsic gain of only about 30 (DIBL)
-XMPC vcasc vbp VDD VDD sg13_lv_pmos w=6u l=8u ng=1
-XMB vcasc fold VSS VSS sg13_lv_nmos w=1u l=4u ng=1
-* slows the boost loop below the folding-node pole
-XCB vcasc VSS cap_cmim w=8.11u l=8.11u
+* PMOS unit w=18u l=8u at 1 uA: moderate inversion, so the load saturates in the 0.22 V that
+* it keeps at ff, 70 C; L = 8 um for its output resistance
+XMPD vbp vbp VDD VDD sg13_lv_pmos w=18u l=8u ng=1
+* regulated cascode: a PMOS boost device holds the folding node one V_SG below VDD, about
+* 0.3 V under the input, where M1's gate-drain tunnelling current nearly cancels its gate-channel
+* current (at 0.8 V across gate and drain it draws 0.9 nA from the input at ff, 70 C, more than
+* the reset can return). The boost also multiplies the cascode's output resistance by its gain,
+* which a weak-inversion NMOS alone (intrinsic gain near 30, DIBL) cannot give.
+* w=1u l=4u: V_SG 0.31 to 0.38 V above M1's over the corners, at 1 uA
+XMB vcasc fold VDD VDD sg13_lv_pmos w=1u l=4u ng=1
+XMBS vcasc vbn VSS VSS sg13_lv_nmos w=1u l=16u ng=1
+* puts the boost loop's crossing near 4 MHz: above the CSA's 0.7 MHz crossing with the
+* detector, so its doublet settles early, and well below the 25 MHz folding-node pole
+XCB vcasc VSS cap_cmim w=18.2u l=18.2u
 * low-Vov NMOS diode for the follower sink, which has only 0.27 V at ss_cold
-XMPN vbn2 vbp VDD VDD sg13_lv_pmos w=6u l=8u ng=1
+XMPN vbn2 vbp VDD VDD sg13_lv_pmos w=18u l=8u ng=1
 XMN2 vbn2 vbn2 VSS VSS sg13_lv_nmos w=4u l=2u ng=1
 
 * input device, 19 uA = 22 uA in M2 less 3 uA in the load
@@ -37,7 +42,7 @@ XM2 fold vbn VSS VSS sg13_lv_nmos w=22u l=16u ng=22
 XM3 hiz vcasc fold VSS sg13_lv_nmos w=12u l=1u ng=2
 
 * PMOS load, 3 units: 3 uA keeps its output resistance near 6 MOhm, which sets A0
-XM4 hiz vbp VDD VDD sg13_lv_pmos w=18u l=8u ng=3
+XM4 hiz vbp VDD VDD sg13_lv_pmos w=54u l=8u ng=3
 
 * load compensation from the loop-gain pole analysis (doc/csa.rst)
 XCL VDD hiz cap_cmim w=14.1u l=14.1u
@@ -48,8 +53,8 @@ XCL VDD hiz cap_cmim w=14.1u l=14.1u
 XMSN VDD hiz mid VSS sg13_lv_nmos w=20u l=1u ng=2
 XMSNS mid vbn2 VSS VSS sg13_lv_nmos w=16u l=2u ng=4
 * PMOS follower in its own n-well, tied to its source
-XMSP VSS mid out out sg13_lv_pmos w=20u l=0.5u ng=2
-XMSPS out vbp VDD VDD sg13_lv_pmos w=24u l=8u ng=4
+XMSP VSS mid out out sg13_lv_pmos w=40u l=0.5u ng=4
+XMSPS out vbp VDD VDD sg13_lv_pmos w=72u l=8u ng=4
 
 * feedback, 2 x 100 fF, top plates on the input
 XCF1 in fb cap_cmim w=8.11u l=8.11u
