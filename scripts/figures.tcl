@@ -104,6 +104,31 @@ proc bench_shaper_loop {dir} {
     measure::figure crossing_mhz [expr {$crossing * 1e-6}]
 }
 
+# The baseline follows VDD, so each step leaves a new level: recovery is the time from a
+# step until shaped stays within 1% of full scale (3 mV) of the level 35 us later.
+proc settle_time {times values t_step} {
+    set final [measure::value_at $times $values [expr {$t_step + 35e-6}]]
+    set settled $t_step
+    foreach t $times v $values {
+        if {$t <= $t_step || $t > $t_step + 35e-6} continue
+        if {abs($v - $final) > 3e-3} { set settled $t }
+    }
+    return [expr {$settled - $t_step}]
+}
+
+proc bench_supply_step {dir} {
+    set scalars [measure::read_scalars [file join $dir supply_step.par]]
+    set table [measure::read_table [file join $dir supply_step.dat]]
+    set times [measure::column $table time]
+    set shaped [measure::column $table v(shaped)]
+    set hit [measure::column $table v(hit)]
+    set vddd [measure::scalar $scalars vddd_level]
+    set fall [settle_time $times $shaped [measure::scalar $scalars t_fall]]
+    set rise [settle_time $times $shaped [measure::scalar $scalars t_rise]]
+    measure::figure false_hits [measure::rising_edges $times $hit [expr {$vddd / 2.0}] [expr {$vddd / 10.0}]]
+    measure::figure recovery_us [expr {max($fall, $rise) * 1e6}]
+}
+
 proc bench_power {dir} {
     set scalars [measure::read_scalars [file join $dir power.par]]
     set table [measure::read_table [file join $dir power.dat]]

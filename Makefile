@@ -1,0 +1,54 @@
+# maaqfe build and sign-off
+
+CONFIG := signoff/maaqfe.toml
+CORNER ?= tt
+BENCH ?= pulse
+VVP := build/logic/selftest_cosim.vvp
+
+.PHONY: all logic pulse bench corners test unit signoff pending enc plots clean
+
+all: logic
+
+# self-test sequencer for the whole-channel bench (Icarus through ngspice's d_cosim)
+logic: $(VVP)
+
+$(VVP): rtl/selftest_seq.sv benches/selftest_cosim.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -s selftest_cosim -o $@ benches/selftest_cosim.sv rtl/selftest_seq.sv
+
+# the whole channel at typical on one 90,000-electron event
+pulse:
+	signoff sim $(CONFIG) pulse --corner tt --samples 0 | sed -n '1p' | tr ',' '\n' | grep -E 'peak_mv|peaking_us|hits'
+
+# one bench at one corner, e.g. make bench BENCH=noise CORNER=ff_hot
+bench: logic
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+# one bench at every corner
+corners: logic
+	signoff sim $(CONFIG) $(BENCH) --samples 0
+
+# everything CI runs
+test: unit logic signoff pending
+
+unit:
+	@mkdir -p build
+	tclsh tests/measure_test.tcl
+	tclsh tests/logic/run.tcl | tee build/logic_test.log
+	@grep -q '^PASS' build/logic_test.log || { echo "logic test: no PASS line"; exit 1; }
+
+signoff: logic
+	signoff run $(CONFIG)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -vE '^\s*(#|$$)' signoff/pending
+
+# M1 sizing sweep and its plot
+enc:
+	tclsh scripts/enc_sweep.tcl -plot doc/enc_sweep.png
+
+plots: enc
+
+clean:
+	rm -rf build
