@@ -2,9 +2,6 @@ maaqfe self-test with no detector
 
 .include $ROOT/circuits/maaqfe_channel.spice
 
-* Defaults for a run by hand
-.param vdd=1.2 vddd=1.2
-
 * Supplies
 Vvdd VDD 0 {vdd}
 Vvddd VDDD 0 {vddd}

@@ -78,4 +78,10 @@ XMHOLD4 hold3 arm VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1
 * 37 fF keeps sense low while a fast supply ramp couples into it
 XCSENSE sense VSS cap_cmim w=5u l=5u
 
+* estimated wire loads of the outputs, which run to the far blocks
+Cwcsa ib_csa VSS 20f
+Cwshaper ib_shaper VSS 20f
+Cwdisc ib_disc VSS 20f
+Cwreset ib_reset VSS 20f
+
 .ends bias_ref

@@ -32,8 +32,8 @@ XMPN vbn2 vbp VDD VDD sg13_lv_pmos w=18u l=8u ng=1
 XMN2 vbn2 vbn2 VSS VSS sg13_lv_nmos w=4u l=2u ng=1
 
 * input device, 19 uA = 22 uA in M2 less 3 uA in the load
-* w=620u l=0.5u from scripts/enc_sweep.tcl: Cox W L = 3.4 pF, I = 0.09 I_S (weak inversion)
-XM1 fold in VDD VDD sg13_lv_pmos w=620u l=0.5u ng=62
+* w=580u l=0.5u from scripts/enc_sweep.tcl: Cox W L = 3.2 pF, I = 0.08 I_S (weak inversion)
+XM1 fold in VDD VDD sg13_lv_pmos w=580u l=0.5u ng=58
 
 * folding sink, 22 units
 XM2 fold vbn VSS VSS sg13_lv_nmos w=22u l=16u ng=22

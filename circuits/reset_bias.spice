@@ -9,12 +9,12 @@ XMND ngate ngate VSS VSS sg13_lv_nmos w=7.5u l=4u ng=15
 XMNC ib ib ngate VSS sg13_lv_nmos w=30u l=4u ng=60
 
 * copy the CSA input level
-* 6 of the 15 units give 0.4 uA, M1's current density in 13 um of its
-* width (19 uA in 620 um), with a cascode at ib as in the diode stack
+* 6 of the 15 units give 0.4 uA, M1's current density in 12.2 um of its
+* width (19 uA in 580 um), with a cascode at ib as in the diode stack
 XMNR copy_mid ngate VSS VSS sg13_lv_nmos w=3u l=4u ng=6
 XMNRC in_copy ib copy_mid VSS sg13_lv_nmos w=3u l=4u ng=6
 * M1's length and finger width
-XMREP in_copy in_copy VDD VDD sg13_lv_pmos w=13u l=0.5u ng=1
+XMREP in_copy in_copy VDD VDD sg13_lv_pmos w=12.2u l=0.5u ng=1
 
 * sink the reset current
 * 15 units in series carry 1/225 of ib, 4.4 nA; the cascode holds their
@@ -59,5 +59,8 @@ XMF17 vgf vgf in_copy VDD sg13_lv_pmos w=1u l=4u ng=1
 * filter vgf
 * 1 pF to VDD, which the CSA input follows; corner near 20 kHz
 XCF vgf VDD cap_cmim w=26u l=26u
+
+* estimated wire load of vgf, which runs to Mf and the 20 Mpz copies
+Cwvgf vgf VDD 20f
 
 .ends reset_bias

@@ -11,9 +11,9 @@ XMNB ib ib VSS VSS sg13_lv_nmos w=1u l=16u ng=1
 * series R1, tau = R1 Cpz = 160k x 4 pF = 0.64 us; it also keeps Cpz off the CSA follower
 XR1 pz vg VSS rhigh w=0.5u l=49.4u b=0
 
-* input device at M1's current density (4.9 uA in 16 fingers against 19 uA in 62)
+* input device at M1's current density (4.9 uA in 15 fingers against 19 uA in 58)
 * so that vg sits within mV of the CSA input and Mpz sees Mf's bias
-XMSH ga vg VDD VDD sg13_lv_pmos w=160u l=0.5u ng=16
+XMSH ga vg VDD VDD sg13_lv_pmos w=150u l=0.5u ng=15
 
 * sink, 5 units of 1 uA; long L for output resistance
 XMSK ga ib VSS VSS sg13_lv_nmos w=5u l=16u ng=5

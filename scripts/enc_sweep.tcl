@@ -29,7 +29,7 @@ set current 19e-6
 set c_det 50e-12
 # Cf, the two injection capacitors and the input wiring, seen beside the detector
 set c_fixed 0.45e-12
-set tau 0.75e-6
+set tau 0.64e-6
 set i_det 10e-12
 set lengths {0.13 0.2 0.3 0.5 1.0}
 set w_char 10.0
@@ -254,6 +254,7 @@ set choice [lindex [lsort -real -index 7 $summary] 0]
 lassign $choice length cg width weak thermal flicker parallel total
 puts [format "chosen: L = %.2f um, W = %.0f um, Cg = %.2f pF, ENC = %.0f e- at %.2f us" \
     $length $width [expr {$cg * 1e12}] $total [expr {$tau * 1e6}]]
+puts [format "as drawn: %d fingers of %.0f um" [expr {round($width / $w_char)}] $w_char]
 
 # write the sweep for the plot
 set data [file join $out enc_sweep.dat]
@@ -278,7 +279,8 @@ if {$plot ne ""} {
     puts $handle "set ylabel 'ENC (electrons rms)'"
     puts $handle "set yrange \[0:4000\]"
     puts $handle "set key top left"
-    puts $handle "set title 'M1 sizing, 19 uA, 50 pF, CR-RC 0.75 us, tt (weak-inversion equations; dashed where I > 0.1 I_S)'"
+    puts $handle [format "set title 'M1 sizing, %.0f uA, %.0f pF, CR-RC %.2f us, tt (weak-inversion equations; dashed where I > 0.1 I_S)'" \
+        [expr {$current * 1e6}] [expr {$c_det * 1e12}] [expr {$tau * 1e6}]]
     set plots {}
     set block 0
     foreach length $lengths {
