@@ -47,6 +47,10 @@ Astatus [st_done_d st_pass_d big3_d big2_d big1_d big0_d small3_d small2_d small
 + [st_done st_pass big3 big2 big1 big0 small3 small2 small1 small0] status_out
 .model status_out dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n
 
+* start the operating-point search near the input's level, one V_SG below VDD, because
+* the reset's picoampere currents leave Newton little to go on there
+.nodeset v(in)={vdd-0.3} v(xch.out)={vdd-0.3}
+
 .control
 save shaped vth st_done st_pass big3 big2 big1 big0 small3 small2 small1 small0
 

@@ -9,6 +9,26 @@ source [file join [file dirname [info script]] measure.tcl]
 
 set electron 1.602177e-19
 
+# A failed operating point lets ngspice carry on from a wrong solution, so a run whose
+# log shows one gives no figures.
+proc check_log {dir} {
+    set log [file join $dir run.log]
+    if {![file readable $log]} { error "the ngspice log $log is missing" }
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    foreach pattern {{source stepping failed} {Transient op failed} {timestep too small}} {
+        if {[string first $pattern $text] >= 0} {
+            error "the operating point did not converge ('$pattern' in run.log)"
+        }
+    }
+}
+
+# Decks that print their own figures run this alone
+proc bench_converged {dir} {
+    check_log $dir
+}
+
 # Shaped-pulse figures of one event: {baseline peak peak_time}
 proc pulse_shape {times values t_event} {
     set baseline [measure::mean $times $values [expr {$t_event - 5e-6}] $t_event]
@@ -161,7 +181,7 @@ if {[info commands bench_$bench] eq ""} {
     puts stderr "figures: unknown bench '$bench'"
     exit 2
 }
-if {[catch {bench_$bench $dir} message]} {
+if {[catch {check_log $dir; bench_$bench $dir} message]} {
     puts stderr "figures: $bench: $message"
     exit 1
 }

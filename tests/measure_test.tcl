@@ -36,6 +36,12 @@ proc write_file {path text} {
     close $handle
 }
 
+# a bench folder with the log of a run whose operating point converged
+proc bench_folder {path} {
+    file mkdir $path
+    write_file [file join $path run.log] "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+}
+
 # Writes a wrdata-style table from a list of column names and rows
 proc write_table {path names rows} {
     set lines [list [join $names "  "]]
@@ -143,6 +149,7 @@ for {set step 0} {$step <= 240} {incr step} {
     lappend imaginaries $im
 }
 lassign [measure::phase_margin $frequencies $reals $imaginaries] margin crossing
+set expected_margin $expected
 check "two-pole margin within 0.5 degree" [near $margin $expected 0.5]
 check "two-pole crossing within 2%" [near [expr {$crossing / $middle}] 1.0 0.02]
 # poles at 1 kHz, 10 kHz and 10 kHz with gain 1e5 cross near 215 kHz at about -264 degrees
@@ -167,7 +174,7 @@ check "a loop gain below 1 at the start fails" [fails {measure::phase_margin {1 
 
 puts "pulse figures end to end"
 set dir [file join $work pulse]
-file mkdir $dir
+bench_folder $dir
 set rows {}
 for {set step 0} {$step <= 1200} {incr step} {
     set t [expr {$step * 50e-9}]
@@ -191,10 +198,132 @@ check "pulse peaking 0.9 us" [near $peaking_us 0.9 0.01]
 check "pulse undershoot 1%" [near $undershoot_pct 1.0 0.05]
 check "pulse counts one hit" [expr {$hits == 1}]
 check "pulse gain 20.8 mV/fC" [near $gain 20.805 0.05]
+write_file [file join $dir run.log] "Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\nWarning: source stepping failed\n"
+check "a run whose operating point failed gives no figures" [catch {exec tclsh [file join $root scripts figures.tcl] pulse $dir}]
+check "the bare log check fails on it too" [catch {exec tclsh [file join $root scripts figures.tcl] converged $dir}]
+file delete [file join $dir run.log]
+check "a missing log fails" [catch {exec tclsh [file join $root scripts figures.tcl] converged $dir}]
+bench_folder $dir
+check "the bare log check passes a clean log" [expr {![catch {exec tclsh [file join $root scripts figures.tcl] converged $dir}]}]
 write_file [file join $dir pulse.par] "baseline = 4.5e-01\nt_event = twenty\n"
 check "a garbled parameter file fails" [catch {exec tclsh [file join $root scripts figures.tcl] pulse $dir}]
 file delete [file join $dir pulse.dat]
 check "a missing waveform fails" [catch {exec tclsh [file join $root scripts figures.tcl] pulse $dir}]
+
+puts "linearity figures end to end"
+set dir [file join $work linearity]
+bench_folder $dir
+set charges {3000 6000 10000 20000 35000 50000 70000 90000}
+set par "t_event = 10e-6\nruns = 8\n"
+set run 0
+foreach charge $charges {
+    incr run
+    # 3.3 uV per electron, with the 50,000-electron point 3 mV high
+    set amplitude [expr {3.3e-6 * $charge + ($charge == 50000 ? 3e-3 : 0.0)}]
+    set rows {}
+    for {set step 0} {$step <= 500} {incr step} {
+        set t [expr {$step * 50e-9}]
+        lappend rows [list $t [crrc $t 10e-6 0.7e-6 $amplitude 0.4]]
+    }
+    write_table [file join $dir linearity_$run.dat] {time v(shaped)} $rows
+    append par "charge_$run = $charge\n"
+}
+write_file [file join $dir linearity.par] $par
+set output [exec tclsh [file join $root scripts figures.tcl] linearity $dir]
+puts [string trim $output]
+regexp {nonlinearity_pct = (\S+)} $output -> nonlinearity
+regexp {slope_uv_per_e = (\S+)} $output -> slope
+# the fit spreads the 3 mV over the line: the largest residual is 2.6 mV of 297 mV
+set expected [lindex [measure::line_residual $charges [lmap q $charges {expr {3.3e-6 * $q + ($q == 50000 ? 3e-3 : 0.0)}}]] 0]
+check "nonlinearity of a 3 mV bump" [near $nonlinearity [expr {$expected / 0.297 * 100.0}] 0.02]
+check "a bump of 3 mV reads near 0.9% of full scale" [expr {$nonlinearity > 0.7 && $nonlinearity < 1.0}]
+check "slope 3.3 uV per electron" [near $slope 3.3 0.05]
+file delete [file join $dir linearity_4.dat]
+check "a missing run fails" [catch {exec tclsh [file join $root scripts figures.tcl] linearity $dir}]
+
+puts "supply-step figures end to end"
+set dir [file join $work supply_step]
+bench_folder $dir
+set rows {}
+for {set step 0} {$step <= 2000} {incr step} {
+    set t [expr {$step * 50e-9}]
+    # baseline steps down 10 mV at 20 us with a 2 us settling, up again at 60 us
+    set level 0.42
+    if {$t > 20e-6} { set level [expr {$level - 0.01 * (1.0 - exp(-($t - 20e-6) / 2e-6))}] }
+    if {$t > 60e-6} { set level [expr {$level + 0.01 * (1.0 - exp(-($t - 60e-6) / 1e-6))}] }
+    set hit [expr {$t > 40e-6 && $t < 41e-6 ? 1.2 : 0.0}]
+    lappend rows [list $t $level $hit]
+}
+write_table [file join $dir supply_step.dat] {time v(shaped) v(hit)} $rows
+write_file [file join $dir supply_step.par] "baseline = 0.42\nthreshold = 0.4867\nvddd_level = 1.2\nt_fall = 20e-6\nt_rise = 60e-6\n"
+set output [exec tclsh [file join $root scripts figures.tcl] supply_step $dir]
+puts [string trim $output]
+regexp {false_hits = (\S+)} $output -> false_hits
+regexp {recovery_us = (\S+)} $output -> recovery
+# the slower edge settles within 3 mV of 10 mV after 2 us x ln(10/3)
+check "one false hit is counted" [expr {$false_hits == 1}]
+check "recovery of the slower edge" [near $recovery [expr {2.0 * log(10.0 / 3.0)}] 0.1]
+# the same with the slower edge second
+set rows {}
+for {set step 0} {$step <= 2000} {incr step} {
+    set t [expr {$step * 50e-9}]
+    set level 0.42
+    if {$t > 20e-6} { set level [expr {$level - 0.01 * (1.0 - exp(-($t - 20e-6) / 1e-6))}] }
+    if {$t > 60e-6} { set level [expr {$level + 0.01 * (1.0 - exp(-($t - 60e-6) / 3e-6))}] }
+    lappend rows [list $t $level 0.0]
+}
+write_table [file join $dir supply_step.dat] {time v(shaped) v(hit)} $rows
+set output [exec tclsh [file join $root scripts figures.tcl] supply_step $dir]
+regexp {false_hits = (\S+)} $output -> false_hits
+regexp {recovery_us = (\S+)} $output -> recovery
+check "no false hit is counted" [expr {$false_hits == 0}]
+check "recovery of a slower second edge" [near $recovery [expr {3.0 * log(10.0 / 3.0)}] 0.1]
+
+puts "power figures end to end"
+set dir [file join $work power]
+bench_folder $dir
+set rows {}
+for {set step 0} {$step <= 200} {incr step} {
+    set t [expr {$step * 100e-9}]
+    # 50 uA from VDD and 2 uA from VDDD, with a start-up transient before 10 us
+    set analog [expr {$t < 5e-6 ? -1e-3 : -50e-6}]
+    lappend rows [list $t $analog -2e-6]
+}
+write_table [file join $dir power.dat] {time i(vdd) i(vddd)} $rows
+write_file [file join $dir power.par] "vdd_level = 1.2\nvddd_level = 1.1\nfrom = 10e-6\n"
+set output [exec tclsh [file join $root scripts figures.tcl] power $dir]
+puts [string trim $output]
+regexp {power_uw = (\S+)} $output -> power
+check "power 50 uA x 1.2 V + 2 uA x 1.1 V" [near $power 62.2 0.01]
+
+puts "loop figures end to end"
+set dir [file join $work loop]
+bench_folder $dir
+set rows {}
+foreach f $frequencies re $reals im $imaginaries { lappend rows [list $f $re $im] }
+write_table [file join $dir loop_detector.dat] {frequency t_re t_im} $rows
+write_table [file join $dir loop_no_detector.dat] {frequency t_re t_im} [lmap f $frequencies re $reals3 im $imaginaries3 {list $f $re $im}]
+set output [exec tclsh [file join $root scripts figures.tcl] loop $dir]
+puts [string trim $output]
+regexp {pm_detector_deg = (\S+)} $output -> with_detector
+regexp {pm_no_detector_deg = (\S+)} $output -> without_detector
+check "detector file gives the two-pole margin" [near $with_detector $expected_margin 0.5]
+check "no-detector file gives the three-pole margin" [near $without_detector -84.0 2.0]
+
+puts "noise figures end to end"
+set dir [file join $work noise]
+bench_folder $dir
+set rows {}
+for {set step 0} {$step <= 500} {incr step} {
+    set t [expr {$step * 50e-9}]
+    lappend rows [list $t [crrc $t 10e-6 0.7e-6 0.3 0.4]]
+}
+write_table [file join $dir noise.dat] {time v(shaped)} $rows
+write_file [file join $dir noise.par] "onoise_total = 6.0e-03\nt_event = 10e-6\ncharge_e = 90000\n"
+set output [exec tclsh [file join $root scripts figures.tcl] noise $dir]
+puts [string trim $output]
+regexp {enc_e = (\S+)} $output -> enc
+check "ENC of 6 mV rms against 300 mV for 90,000 e-" [near $enc 1800.0 2.0]
 
 puts "$checks checks, $failures failed"
 exit [expr {$failures > 0}]
