@@ -36,16 +36,25 @@ proc pulse_shape {times values t_event} {
     return [list $baseline $peak $peak_time]
 }
 
+# Reads NAME.par and NAME.dat of a run that saved shaped and hit
+proc shaped_run {dir name} {
+    set scalars [measure::read_scalars [file join $dir $name.par]]
+    set table [measure::read_table [file join $dir $name.dat]]
+    return [list $scalars [measure::column $table time] [measure::column $table v(shaped)] \
+        [measure::column $table v(hit)]]
+}
+
+# Discriminator rising edges through half of VDDD
+proc hits {times hit scalars} {
+    set vddd [measure::scalar $scalars vddd_level]
+    return [measure::rising_edges $times $hit [expr {$vddd / 2.0}] [expr {$vddd / 10.0}]]
+}
+
 proc bench_pulse {dir} {
     global electron
-    set scalars [measure::read_scalars [file join $dir pulse.par]]
-    set table [measure::read_table [file join $dir pulse.dat]]
-    set times [measure::column $table time]
-    set shaped [measure::column $table v(shaped)]
-    set hit [measure::column $table v(hit)]
+    lassign [shaped_run $dir pulse] scalars times shaped hit
     set t_event [measure::scalar $scalars t_event]
     set charge [expr {[measure::scalar $scalars charge_e] * $electron}]
-    set vddd [measure::scalar $scalars vddd_level]
 
     lassign [pulse_shape $times $shaped $t_event] baseline peak peak_time
     set amplitude [expr {$peak - $baseline}]
@@ -61,7 +70,7 @@ proc bench_pulse {dir} {
     measure::figure gain_mv_per_fc [expr {$amplitude * 1e3 / ($charge * 1e15)}]
     measure::figure baseline_pct [expr {abs($later - $baseline) / $amplitude * 100.0}]
     measure::figure undershoot_pct [expr {$undershoot / $amplitude * 100.0}]
-    measure::figure hits [measure::rising_edges $times $hit [expr {$vddd / 2.0}] [expr {$vddd / 10.0}]]
+    measure::figure hits [hits $times $hit $scalars]
 }
 
 proc bench_linearity {dir} {
@@ -137,15 +146,10 @@ proc settle_time {times values t_step} {
 }
 
 proc bench_supply_step {dir} {
-    set scalars [measure::read_scalars [file join $dir supply_step.par]]
-    set table [measure::read_table [file join $dir supply_step.dat]]
-    set times [measure::column $table time]
-    set shaped [measure::column $table v(shaped)]
-    set hit [measure::column $table v(hit)]
-    set vddd [measure::scalar $scalars vddd_level]
+    lassign [shaped_run $dir supply_step] scalars times shaped hit
     set fall [settle_time $times $shaped [measure::scalar $scalars t_fall]]
     set rise [settle_time $times $shaped [measure::scalar $scalars t_rise]]
-    measure::figure false_hits [measure::rising_edges $times $hit [expr {$vddd / 2.0}] [expr {$vddd / 10.0}]]
+    measure::figure false_hits [hits $times $hit $scalars]
     measure::figure recovery_us [expr {max($fall, $rise) * 1e6}]
 }
 
