@@ -2,7 +2,7 @@ The charge-sensitive amplifier
 ==============================
 
 The CSA is a PMOS-input folded cascode with a level-neutral follower. M1
-(``w=620u l=0.5u``, 62 fingers) runs 19 uA in weak inversion with its source
+(``w=580u l=0.5u``, 58 fingers) runs 19 uA in weak inversion with its source
 on VDD, so the input idles one V_SG below VDD (0.72 V at ss, 0 C and 1.08 V;
 1.10 V at ff, 70 C and 1.32 V). M2 sinks 22 uA at the folding node, and the
 NMOS cascode M3 carries the remaining 3 uA up to the high-impedance node
@@ -14,7 +14,7 @@ The follower is an NMOS source follower down to ``mid`` and a PMOS source
 follower (its n-well on its source) back up to ``out``. A single NMOS follower
 would put ``hiz`` one body-affected V_GS (0.23 to 0.31 V) above the input and
 leave the load at most 0.1 V, while the two shifts of this pair nearly cancel.
-The load keeps 0.24 V (ff, 70 C) to 0.48 V (ss, 0 C) of V_SD.
+The load keeps 0.25 V (ff, 70 C) to 0.48 V (ss, 0 C) of V_SD.
 
 A weak-inversion NMOS in this kit has an intrinsic gain of only about 30,
 because of its drain-induced threshold shift, so a plain cascode capped the
@@ -137,9 +137,9 @@ delta-N flicker coefficient and the thermal-noise factor from the runs, and
 sweeps the gate capacitance Cg = Cox W L from zero to the detector's 50 pF in
 the weak-inversion ENC equations of "Low-power Charge Sensitive Amplifier for
 Semiconductor Scintillator" (section II.A.2), keeping I < 0.1 I_S. At 19 uA,
-50 pF and a 0.75 us CR-RC it chose L = 0.5 um and Cg = 3.4 pF (W = 617 um,
-2,330 electrons from M1 alone), which the circuit rounds to 62 fingers of
-10 um.
+50 pF and the shaper's 0.64 us it chose L = 0.5 um and Cg = 3.2 pF
+(W = 581 um, 2,490 electrons from M1 alone), which the circuit rounds to 58
+fingers of 10 um.
 
 .. image:: enc_sweep.png
 

@@ -14,7 +14,7 @@ Follower headroom
    0.21 V (ff, 70 C) to 0.37 V (ss, 0 C), so the load had 0.1 V or less and
    none at ff, 70 C. An isolated p-well would have left 0.13 to 0.16 V. Fix:
    an NMOS follower down and a PMOS follower (n-well on its source) up, whose
-   shifts nearly cancel. The load now keeps 0.24 to 0.48 V.
+   shifts nearly cancel. The load now keeps 0.25 to 0.48 V.
 
 Cascode gain
    With a plain NMOS cascode the CSA's open-loop gain was about 1,450 and the
@@ -36,7 +36,7 @@ Gate tunnelling of M1
    saturation, the pole-zero copies mismatched by 12%, and the baseline 10 us
    after a full-scale event was 1.6% of full scale. Fix: the boost device is
    a PMOS with its source on VDD, which holds the folding node 0.30 to 0.39 V
-   below the input. The reset's DC current is now at most 104 pA
+   below the input. The reset's DC current is now at most 88 pA
    (ff, 70 C) and the baseline error 0.36%.
 
 Reset current
@@ -136,7 +136,7 @@ Headroom (operating point of the pulse bench):
      - input minus shaper virtual ground (mV)
    * - tt
      - 0.90
-     - 0.38
+     - 0.39
      - 0.25
      - 0.34
      - 1.3
@@ -147,23 +147,23 @@ Headroom (operating point of the pulse bench):
      - 0.30
      - 0.3
    * - ss, 70 C
-     - 0.78
+     - 0.77
      - 0.41
-     - 0.28
+     - 0.27
      - 0.38
-     - 1.0
+     - 0.9
    * - ff, 0 C
-     - 1.05
-     - 0.33
+     - 1.04
+     - 0.34
      - 0.25
      - 0.31
-     - 2.2
+     - 2.1
    * - ff, 70 C
      - 1.10
-     - 0.24
-     - 0.37
+     - 0.25
+     - 0.36
      - 0.39
-     - 4.2
+     - 4.1
 
 The plan held the shaper's virtual ground within 2 mV of the input; at ff the
-first cut is 2.2 and 4.2 mV apart.
+first cut is 2.1 and 4.1 mV apart.

@@ -50,7 +50,7 @@ unless the row says otherwise.
        13%).
      - linearity margin, stretch goals, gain spread
      - The follower is an NMOS and a PMOS source follower whose shifts cancel;
-       the load keeps 0.24 to 0.48 V. The cascode is regulated, which keeps
+       the load keeps 0.25 to 0.48 V. The cascode is regulated, which keeps
        the charge loss near 6%.
      - linearity as in 1; charge gain 19.0 to 21.5 mV/fC; noise 1,910 to
        2,690 electrons.
@@ -62,8 +62,9 @@ unless the row says otherwise.
      - I0 is 190 to 330 pA over the corners (about 250 pA at tt), which puts
        the ceiling near 17,000 full-scale events a second. The model and its
        count-rate records are not built yet.
-     - reset_bias runs: I0 245 pA at tt (schematic). The model bench and the
-       count-rate target are listed in signoff/pending.
+     - Not shown yet: the model bench and its count-rate target are listed in
+       signoff/pending. I0 was measured outside CI on a device equal to Mf
+       (245 pA at tt, schematic).
    * - 6
      - M1's source is on VDD while a 50 pF detector held to VSS holds the
        input, so a supply fall of 64 uV puts a 20,000-electron charge through
