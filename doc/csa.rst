@@ -88,7 +88,7 @@ and the margin is close to 90 degrees.
 Crossings and margins from the loop bench
 -----------------------------------------
 
-``signoff sim signoff/maaqfe.toml loop --samples 0``, schematic, each corner:
+From ``signoff run signoff/maaqfe.toml`` (the CI run), schematic, each corner:
 
 .. list-table::
    :header-rows: 1
@@ -101,30 +101,30 @@ Crossings and margins from the loop bench
    * - tt
      - 0.63
      - 97.6
-     - 11.2
-     - 65.0
+     - 11.7
+     - 64.2
    * - ss, 0 C
      - 0.59
      - 96.2
-     - 10.6
-     - 62.9
+     - 11.1
+     - 62.1
    * - ss, 70 C
      - 0.55
      - 96.7
-     - 10.1
-     - 63.5
+     - 10.5
+     - 62.7
    * - ff, 0 C
      - 0.69
-     - 99.0
-     - 11.9
-     - 66.8
+     - 99.1
+     - 12.5
+     - 66.0
    * - ff, 70 C
-     - 0.58
-     - 105.3
-     - 10.9
-     - 67.2
+     - 0.59
+     - 104.8
+     - 11.5
+     - 66.5
 
-The bench's margins with no detector are 8 to 12 degrees above the pole
+The bench's margins with no detector are 7 to 12 degrees above the pole
 estimate, which leaves out the phase lead of the boost loop's doublet. The
 limits are 60 degrees with the detector and 45 without it.
 

@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before any circuit was designed, by readers who had only
 the specification and the plan, and a second reading of the plan added one
 more case. Each finding below names its failing case, the fix that the design
-carries, and the run that shows it closed. Figures are from the schematic,
-``signoff sim signoff/maaqfe.toml BENCH --samples 0`` at the five corners,
-unless the row says otherwise.
+carries, and the run that shows it closed. Figures are from the schematic, in
+the CI run ``signoff run signoff/maaqfe.toml`` at the five corners, unless the
+row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +24,7 @@ unless the row says otherwise.
      - R1 in series between the pole-zero network and the virtual ground, so
        the one gain stage makes both CR-RC poles and swings only the shaped
        pulse.
-     - linearity: 0.03% of full scale at tt, at most 0.25% at any corner;
+     - linearity: 0.03% of full scale at tt, at most 0.26% at any corner;
        pulse at ff, 70 C: 283 mV, no clipping.
    * - 2
      - With a 11 MHz crossing and no detector, the CSA rise with 50 pF was
@@ -35,7 +35,7 @@ unless the row says otherwise.
        compensation of 0.3 pF at the high-impedance node for a crossing near
        11 MHz (doc/csa.rst). The regulated cascode that the plan kept as a
        fallback is used, for gain.
-     - loop: 62 to 66 degrees with no detector, 96 to 105 degrees with it;
+     - loop: 62 to 67 degrees with no detector, 96 to 105 degrees with it;
        pulse at tt: 1.06 us and 297 mV.
    * - 3
      - The time-constant range left out the MIM spread: at ss, 0 C the

@@ -33,27 +33,29 @@ analysis are in `doc/csa.rst`, the review of the plan in
 ## Results
 
 All figures are from the schematic (transistors, the kit's MIM and poly
-resistors, estimated wire loads), made by
-`signoff sim signoff/maaqfe.toml BENCH --samples 0` at the five corners:
-tt (1.2 V, 27 C), ss at 0 C and 70 C (1.08 V), ff at 0 C and 70 C (1.32 V).
-Nothing is drawn or extracted yet, and no figure is trimmed.
+resistors, estimated wire loads), made by `signoff run signoff/maaqfe.toml`
+(the CI run, `make test`) at the five corners: tt (1.2 V, 27 C), ss at 0 C
+and 70 C (1.08 V), ff at 0 C and 70 C (1.32 V). The mismatch rows use 20
+fixed-seed samples of the pulse bench and 10 of the self-test at tt. Nothing
+is drawn or extracted yet, and no figure is trimmed.
 
 | figure | bench | tt | worst corner | limit |
 |---|---|---|---|---|
 | shaped peak, 90,000 e- | pulse | 297 mV | | 285 to 315 mV at tt |
 | peaking time | pulse | 1.06 us | | 0.9 to 1.1 us at tt |
 | charge gain | pulse | 20.6 mV/fC | 19.0 (ss, 70 C), 21.5 (ff, 0 C) | 16.64 to 24.97 mV/fC |
-| baseline 10 us after 90,000 e- | pulse | 0.17% FS | 0.60% (ss, 0 C) | at most 1% |
-| undershoot | pulse | 0 | 0 | at most 2% |
-| nonlinearity, 3,000 to 90,000 e- | linearity | 0.03% FS | 0.25% (ss, 0 C) | at most 3% (stretch 1%) |
+| baseline 10 us after 90,000 e- | pulse | 0.17% FS | 0.60% (ss, 0 C); 0.43% in 20 mismatch samples | at most 1% |
+| undershoot | pulse | 0 | 0; 0.16% in 20 mismatch samples | at most 2% |
+| nonlinearity, 3,000 to 90,000 e- | linearity | 0.03% FS | 0.26% (ss, 0 C) | at most 3% (stretch 1%) |
 | ENC, 50 pF, estimated from .noise | noise | 2,280 e- | 2,690 e- (ff, 70 C) | at most 3,000 (stretch 2,000 at tt) |
 | CSA phase margin, 50 pF | loop | 97.6 deg | 96.2 (ss, 0 C) | at least 60 |
 | CSA phase margin, no detector | loop | 64.2 deg | 62.1 (ss, 0 C) | at least 45 |
-| shaper phase margin | shaper_loop | 101 deg | 99 (ss, 0 C) | at least 60 |
+| shaper phase margin | shaper_loop | 100 deg | 98 (ss, 0 C) | at least 60 |
 | reference current after power-up | startup | 1.00 uA | 0.82 uA (ss, 0 C) | at least 0.25 uA |
 | supply power, logic idle | power | 67.8 uW | | at most 100 uW at tt |
-| self-test, no detector | selftest | 10 of 10 counted, 0 of 10 | same at every corner | 10 and 0 |
+| self-test, no detector | selftest | 10 of 10 counted, 0 of 10 | the same at every corner and in 10 mismatch samples | 10 and 0 |
 | false hits on a 10 mV supply step | supply_step | 0 | 0 | 0 (the project's own row) |
+| recovery after a 10 mV supply step | supply_step | 3.1 us | 5.3 us (ss, 70 C) | at most 10 us (the project's own row) |
 
 The ENC stretch goal of 2,000 electrons at tt is not met. The Verilog-A
 model, the logic bench and flow, the drawn CSA core and the planted faults are
