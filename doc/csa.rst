@@ -79,7 +79,7 @@ so a crossing near 11 MHz leaves about 55 degrees before the boost doublet's
 lead is counted. The compensation C_L = 0.3 pF (cap_cmim to VDD) sets that
 crossing. A larger C_L buys margin with no detector but slows the rise with
 the detector by the same factor, and the peaking time at tt is already
-1.07 us.
+1.06 us.
 
 With 50 pF at the input the crossing falls by (C_det + C0) / C0, about 18, so
 the CSA rises with a time constant near 250 ns (534 ns from 10% to 90% at tt)
