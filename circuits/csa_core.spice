@@ -13,7 +13,7 @@ XMNB ib ib VSS VSS sg13_lv_nmos w=1u l=16u ng=1
 XRFN ib vbn VSS rhigh w=0.5u l=1851u b=0
 XCFN vbn VSS cap_cmim w=51.6u l=51.6u
 XMNP vbp vbn VSS VSS sg13_lv_nmos w=1u l=16u ng=1
-* PMOS unit w=18u l=8u at 1 uA: moderate inversion, so the load saturates in the 0.22 V that
+* PMOS unit w=18u l=8u at 1 uA: moderate inversion, so the load saturates in the 0.25 V that
 * it keeps at ff, 70 C; L = 8 um for its output resistance
 XMPD vbp vbp VDD VDD sg13_lv_pmos w=18u l=8u ng=1
 * regulated cascode: a PMOS boost device holds the folding node one V_SG below VDD, about
@@ -25,9 +25,9 @@ XMPD vbp vbp VDD VDD sg13_lv_pmos w=18u l=8u ng=1
 XMB vcasc fold VDD VDD sg13_lv_pmos w=1u l=4u ng=1
 XMBS vcasc vbn VSS VSS sg13_lv_nmos w=1u l=16u ng=1
 * puts the boost loop's crossing near 4 MHz: above the CSA's 0.7 MHz crossing with the
-* detector, so its doublet settles early, and well below the 25 MHz folding-node pole
+* detector, so its doublet settles early, and well below the 27 MHz folding-node pole
 XCB vcasc VSS cap_cmim w=18.2u l=18.2u
-* low-Vov NMOS diode for the follower sink, which has only 0.27 V at ss_cold
+* low-Vov NMOS diode for the follower sink, which has only 0.31 V at ss, 0 C
 XMPN vbn2 vbp VDD VDD sg13_lv_pmos w=18u l=8u ng=1
 XMN2 vbn2 vbn2 VSS VSS sg13_lv_nmos w=4u l=2u ng=1
 
@@ -38,22 +38,25 @@ XM1 fold in VDD VDD sg13_lv_pmos w=580u l=0.5u ng=58
 * folding sink, 22 units
 XM2 fold vbn VSS VSS sg13_lv_nmos w=22u l=16u ng=22
 
-* cascode at 3 uA in weak inversion, short L keeps the folding-node pole gm3/Cx near 35 MHz
+* cascode at 3 uA in weak inversion, short L keeps the folding-node pole gm3/Cx near 27 MHz
 XM3 hiz vcasc fold VSS sg13_lv_nmos w=12u l=1u ng=2
 
-* PMOS load, 3 units: 3 uA keeps its output resistance near 6 MOhm, which sets A0
+* PMOS load, 3 units: 3 uA keeps its output resistance near 10 MOhm, which sets A0
 XM4 hiz vbp VDD VDD sg13_lv_pmos w=54u l=8u ng=3
 
 * load compensation from the loop-gain pole analysis (doc/csa.rst)
 XCL VDD hiz cap_cmim w=14.1u l=14.1u
 
 * level-neutral follower: NMOS down, then PMOS up
-* The two shifts nearly cancel, so hiz idles about 0.38 V below VDD and the load
+* The two shifts nearly cancel, so hiz idles 0.25 to 0.48 V below VDD and the load
 * stays saturated, while out (and Cf, Mf, Cpz, Mpz) idles at the input's level.
+* 4 uA in weak inversion, small so that its gate adds little to hiz
 XMSN VDD hiz mid VSS sg13_lv_nmos w=20u l=1u ng=2
 XMSNS mid vbn2 VSS VSS sg13_lv_nmos w=16u l=2u ng=4
-* PMOS follower in its own n-well, tied to its source
+* PMOS follower in its own n-well, tied to its source; its width sets the shift: wider
+* lowers its V_SG and the load's headroom at ff, 70 C, narrower squeezes the cascode at ss, 0 C
 XMSP VSS mid out out sg13_lv_pmos w=40u l=0.5u ng=4
+* 4 units, 4 uA
 XMSPS out vbp VDD VDD sg13_lv_pmos w=72u l=8u ng=4
 
 * feedback, 2 x 100 fF, top plates on the input
