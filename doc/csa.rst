@@ -34,8 +34,8 @@ Loop-gain poles
 
 The loop is broken between ``out`` and ``fb`` (the far end of Cf and Mf) by a
 Tian probe in ``benches/loop.sp``. The table gives the poles at tt, from the
-operating point of that bench (gm from the device models, capacitances
-estimated from the layout-free schematic).
+operating point of a copy of the pulse deck read outside CI (gm from the
+device models, capacitances estimated from the layout-free schematic).
 
 .. list-table::
    :header-rows: 1
@@ -82,7 +82,8 @@ the detector by the same factor, and the peaking time at tt is already
 1.06 us.
 
 With 50 pF at the input the crossing falls by (C_det + C0) / C0, about 18, so
-the CSA rises with a time constant near 250 ns (534 ns from 10% to 90% at tt)
+the CSA rises with a time constant near 250 ns (537 ns from 10% to 90% at tt,
+from a copy of the pulse deck that saves the CSA output)
 and the margin is close to 90 degrees.
 
 Crossings and margins from the loop bench

@@ -2,7 +2,10 @@ Design notes
 ============
 
 Each failure met while designing the first cut is kept here with its cause
-and its fix. Figures are from the schematic at the named corner.
+and its fix. Figures are from the schematic at the named corner. Those that
+the CI run (``signoff run signoff/maaqfe.toml``) prints are marked (CI); the
+others come from one-off ngspice runs outside CI, on copies of the CI run's
+decks with other nodes saved, and no make target repeats them.
 
 Failures and fixes
 ------------------
@@ -51,7 +54,8 @@ Reference noise in M2
    1 uA reference 22 times, so the reference's current noise (its rppd
    resistor and mirror devices) reached the folding node 22 times larger.
    Fix: a 6 MOhm rhigh and 4 pF low-pass on M2's gate (4 kHz with M2's own
-   gate). The ENC is now 2,280 electrons at tt; an ideal filter gives 2,120.
+   gate). The ENC is now 2,280 electrons at tt (CI); an ideal filter (1 uF on
+   M2's gate in a copy of the noise deck) gives 2,230.
 
 Shaper follower gain
    Tying the shaper's output follower body to VSS (it sits low, so no isolated
@@ -85,8 +89,8 @@ Self-test and d_cosim
 Budgets against the first cut
 -----------------------------
 
-Power at 1.2 V, 27 C, typical, logic idle (``benches/power.sp``, and the same
-deck with one ammeter for each block):
+Power at 1.2 V, 27 C, typical, logic idle (the total from ``benches/power.sp``
+in CI, the split from a copy of that deck with one ammeter for each block):
 
 .. list-table::
    :header-rows: 1
@@ -110,20 +114,21 @@ deck with one ammeter for each block):
      - 53.5 (64 uW)
      - 56.5 (67.8 uW)
 
-ENC at tt with 50 pF, estimated from .noise: 2,280 electrons against the
-plan's 1,850. The sweep's equations give 2,490 electrons for M1 alone at
+ENC at tt with 50 pF, estimated from .noise: 2,280 electrons (CI) against
+the plan's 1,850. The sweep's equations give 2,490 electrons for M1 alone at
 0.64 us with the kit's thermal-noise factor of 1.2 (the plan assumed the
 weak-inversion value near 0.7), so M1 is most of it. A split of the rest by
 source was not run: ngspice's per-device noise listing for these OSDI models
 did not add up to the total and was not used. Removing the reference's noise
-from M2's gate entirely (an ideal filter) gives 2,120 electrons. The stretch
+from M2's gate entirely (an ideal filter) gives 2,230 electrons. The stretch
 goal of 2,000 electrons at tt is not met; the binding limit of 3,000 is met
 at every corner (at most 2,690 at ff, 70 C).
 
-CSA rise with the detector: 534 ns from 10% to 90% at tt (a time constant
-near 250 ns) against the plan's 190 ns.
+CSA rise with the detector: 537 ns from 10% to 90% at tt (a time constant
+near 250 ns) against the plan's 190 ns, from a copy of the pulse deck that
+saves the CSA output.
 
-Headroom (operating point of the pulse bench):
+Headroom (operating point of a copy of the pulse deck at each corner):
 
 .. list-table::
    :header-rows: 1
