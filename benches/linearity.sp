@@ -27,7 +27,7 @@ Xbb inj_big 0 VTST 0 sg13g2_buf_1
 
 * start the operating-point search near the input's level, one V_SG below VDD, because
 * the reset's picoampere currents leave Newton little to go on there
-.nodeset v(in)={vdd-0.3} v(xch.out)={vdd-0.3}
+.nodeset v(in)={vdd-0.3} v(xch.out)={vdd-0.3} v(xch.xcsa.fold)={vdd-0.64} v(xch.xcsa.hiz)={vdd-0.39}
 
 .control
 set wr_singlescale

@@ -12,7 +12,8 @@ Vtst VTST 0 {vddd}
 * with the detector
 Xbias1 VDD 0 ib_csa1 ib_shaper1 ib_disc1 ib_reset1 bias_ref
 Xreset1 VDD 0 ib_reset1 vgf1 reset_bias
-Xcsa1 VDD 0 ib_csa1 vgf1 in1 out1 fb1 pz1 plate_small1 plate_big1 csa_core
+Xfilter1 VDD 0 ib_csa1 vbn1 bias_filter
+Xcsa1 VDD 0 vbn1 vgf1 in1 out1 fb1 pz1 plate_small1 plate_big1 vcasc1 vcasc1 csa_core
 Xshaper1 VDD 0 ib_shaper1 pz1 shaped1 ga1 ga1 shaper
 Xdisc1 VDD VDDD 0 ib_disc1 shaped1 vth hit1 disc
 Xinject1 VDD VDDD 0 test_level inj_small inj_big plate_small1 plate_big1 inject
@@ -26,7 +27,8 @@ Iprobe1 0 fb1 dc 0 ac 0
 * without it
 Xbias2 VDD 0 ib_csa2 ib_shaper2 ib_disc2 ib_reset2 bias_ref
 Xreset2 VDD 0 ib_reset2 vgf2 reset_bias
-Xcsa2 VDD 0 ib_csa2 vgf2 in2 out2 fb2 pz2 plate_small2 plate_big2 csa_core
+Xfilter2 VDD 0 ib_csa2 vbn2 bias_filter
+Xcsa2 VDD 0 vbn2 vgf2 in2 out2 fb2 pz2 plate_small2 plate_big2 vcasc2 vcasc2 csa_core
 Xshaper2 VDD 0 ib_shaper2 pz2 shaped2 ga2 ga2 shaper
 Xdisc2 VDD VDDD 0 ib_disc2 shaped2 vth hit2 disc
 Xinject2 VDD VDDD 0 test_level inj_small inj_big plate_small2 plate_big2 inject
@@ -44,6 +46,7 @@ Xbb inj_big 0 VTST 0 sg13g2_buf_1
 * start the operating-point search near the input's level, one V_SG below VDD, because
 * the reset's picoampere currents leave Newton little to go on there
 .nodeset v(in1)={vdd-0.3} v(in2)={vdd-0.3} v(out1)={vdd-0.3} v(out2)={vdd-0.3}
++ v(xcsa1.fold)={vdd-0.64} v(xcsa2.fold)={vdd-0.64} v(xcsa1.hiz)={vdd-0.39} v(xcsa2.hiz)={vdd-0.39}
 
 .control
 * Tian: a voltage injection, then a current injection, at the same break

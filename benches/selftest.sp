@@ -49,7 +49,7 @@ Astatus [st_done_d st_pass_d big3_d big2_d big1_d big0_d small3_d small2_d small
 
 * start the operating-point search near the input's level, one V_SG below VDD, because
 * the reset's picoampere currents leave Newton little to go on there
-.nodeset v(in)={vdd-0.3} v(xch.out)={vdd-0.3}
+.nodeset v(in)={vdd-0.3} v(xch.out)={vdd-0.3} v(xch.xcsa.fold)={vdd-0.64} v(xch.xcsa.hiz)={vdd-0.39}
 
 .control
 save shaped vth st_done st_pass big3 big2 big1 big0 small3 small2 small1 small0

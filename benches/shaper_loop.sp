@@ -10,7 +10,8 @@ Vtst VTST 0 {vddd}
 
 Xbias VDD 0 ib_csa ib_shaper ib_disc ib_reset bias_ref
 Xreset VDD 0 ib_reset vgf reset_bias
-Xcsa VDD 0 ib_csa vgf in out out pz plate_small plate_big csa_core
+Xfilter VDD 0 ib_csa vbn bias_filter
+Xcsa VDD 0 vbn vgf in out out pz plate_small plate_big vcasc vcasc csa_core
 Xshaper VDD 0 ib_shaper pz shaped ga fb shaper
 Xdisc VDD VDDD 0 ib_disc shaped vth hit disc
 Xinject VDD VDDD 0 test_level inj_small inj_big plate_small plate_big inject
@@ -30,7 +31,7 @@ Xbb inj_big 0 VTST 0 sg13g2_buf_1
 
 * start the operating-point search near the input's level, one V_SG below VDD, because
 * the reset's picoampere currents leave Newton little to go on there
-.nodeset v(in)={vdd-0.3} v(out)={vdd-0.3}
+.nodeset v(in)={vdd-0.3} v(out)={vdd-0.3} v(xcsa.fold)={vdd-0.64} v(xcsa.hiz)={vdd-0.39}
 
 .control
 * Tian: a voltage injection, then a current injection, at the same break

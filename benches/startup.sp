@@ -9,7 +9,8 @@ VDDDF vddd_fast 0 pwl(0 0 10u {vddd})
 Xbias1 vdd_fast 0 ib_csa1 ib_shaper1 ib_disc1 ib_reset1 bias_ref
 VAF ib_csa1 ib_load1 0
 Xreset1 vdd_fast 0 ib_reset1 vgf1 reset_bias
-Xcsa1 vdd_fast 0 ib_load1 vgf1 in1 out1 out1 pz1 plate_small1 plate_big1 csa_core
+Xfilter1 vdd_fast 0 ib_load1 vbn1 bias_filter
+Xcsa1 vdd_fast 0 vbn1 vgf1 in1 out1 out1 pz1 plate_small1 plate_big1 vcasc1 vcasc1 csa_core
 Xshaper1 vdd_fast 0 ib_shaper1 pz1 shaped1 ga1 ga1 shaper
 Xdisc1 vdd_fast vddd_fast 0 ib_disc1 shaped1 vth1 hit1 disc
 Xinject1 vdd_fast vddd_fast 0 tl1 inj1 inj1 plate_small1 plate_big1 inject
@@ -27,7 +28,8 @@ VDDDS vddd_slow 0 pwl(0 0 1m {vddd})
 Xbias2 vdd_slow 0 ib_csa2 ib_shaper2 ib_disc2 ib_reset2 bias_ref
 VAS ib_csa2 ib_load2 0
 Xreset2 vdd_slow 0 ib_reset2 vgf2 reset_bias
-Xcsa2 vdd_slow 0 ib_load2 vgf2 in2 out2 out2 pz2 plate_small2 plate_big2 csa_core
+Xfilter2 vdd_slow 0 ib_load2 vbn2 bias_filter
+Xcsa2 vdd_slow 0 vbn2 vgf2 in2 out2 out2 pz2 plate_small2 plate_big2 vcasc2 vcasc2 csa_core
 Xshaper2 vdd_slow 0 ib_shaper2 pz2 shaped2 ga2 ga2 shaper
 Xdisc2 vdd_slow vddd_slow 0 ib_disc2 shaped2 vth2 hit2 disc
 Xinject2 vdd_slow vddd_slow 0 tl2 inj2 inj2 plate_small2 plate_big2 inject

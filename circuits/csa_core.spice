@@ -2,16 +2,11 @@
 
 * in: detector input; fb: far end of Cf and Mf, tied to out by the channel
 * out: follower output, drives Cf, Cpz and Mpz; pz: far end of Cpz and Mpz
-* ib: 1 uA sourced by bias_ref; vgf: reset gate from reset_bias
-.subckt csa_core VDD VSS ib vgf in out fb pz plate_small plate_big
+* boost: the cascode boost's output; casc: M3's gate, tied to boost by the channel
+* vbn: filtered NMOS bias from bias_filter (1 uA per unit); vgf: reset gate from reset_bias
+.subckt csa_core VDD VSS vbn vgf in out fb pz plate_small plate_big boost casc
 
 * local bias
-* NMOS unit w=1u l=16u at 1 uA: Vov near 0.33 V keeps gm2 small against gm1
-XMNB ib ib VSS VSS sg13_lv_nmos w=1u l=16u ng=1
-* M2 copies the reference 22 times, noise and all: a 6 MOhm, 4 pF low-pass (plus M2's own
-* 3 pF of gate) takes the reference's noise out of the shaping band (4 kHz)
-XRFN ib vbn VSS rhigh w=0.5u l=1851u b=0
-XCFN vbn VSS cap_cmim w=51.6u l=51.6u
 XMNP vbp vbn VSS VSS sg13_lv_nmos w=1u l=16u ng=1
 * PMOS unit w=18u l=8u at 1 uA: moderate inversion, so the load saturates in the 0.25 V that
 * it keeps at ff, 70 C; L = 8 um for its output resistance
@@ -22,11 +17,11 @@ XMPD vbp vbp VDD VDD sg13_lv_pmos w=18u l=8u ng=1
 * the reset can return). The boost also multiplies the cascode's output resistance by its gain,
 * which a weak-inversion NMOS alone (intrinsic gain near 30, DIBL) cannot give.
 * w=1u l=4u: V_SG 0.31 to 0.38 V above M1's over the corners, at 1 uA
-XMB vcasc fold VDD VDD sg13_lv_pmos w=1u l=4u ng=1
-XMBS vcasc vbn VSS VSS sg13_lv_nmos w=1u l=16u ng=1
+XMB boost fold VDD VDD sg13_lv_pmos w=1u l=4u ng=1
+XMBS boost vbn VSS VSS sg13_lv_nmos w=1u l=16u ng=1
 * puts the boost loop's crossing near 4 MHz: above the CSA's 0.7 MHz crossing with the
 * detector, so its doublet settles early, and well below the 27 MHz folding-node pole
-XCB vcasc VSS cap_cmim w=18.2u l=18.2u
+XCB boost VSS cap_cmim w=18.2u l=18.2u
 * low-Vov NMOS diode for the follower sink, which has only 0.31 V at ss, 0 C
 XMPN vbn2 vbp VDD VDD sg13_lv_pmos w=18u l=8u ng=1
 XMN2 vbn2 vbn2 VSS VSS sg13_lv_nmos w=4u l=2u ng=1
@@ -39,7 +34,7 @@ XM1 fold in VDD VDD sg13_lv_pmos w=580u l=0.5u ng=58
 XM2 fold vbn VSS VSS sg13_lv_nmos w=22u l=16u ng=22
 
 * cascode at 3 uA in weak inversion, short L keeps the folding-node pole gm3/Cx near 27 MHz
-XM3 hiz vcasc fold VSS sg13_lv_nmos w=12u l=1u ng=2
+XM3 hiz casc fold VSS sg13_lv_nmos w=12u l=1u ng=2
 
 * PMOS load, 3 units: 3 uA keeps its output resistance near 10 MOhm, which sets A0
 XM4 hiz vbp VDD VDD sg13_lv_pmos w=54u l=8u ng=3
@@ -66,6 +61,13 @@ XCF2 in fb cap_cmim w=8.11u l=8.11u
 * subthreshold reset, saturates at I0 near 250 pA
 * w=1u l=4u: large enough that Mf and Mpz match within about 5%
 XMF fb vgf in VDD sg13_lv_pmos w=1u l=4u ng=1
+
+* power-up clamp: a PMOS diode from the input to fb, off while out follows the input
+* At power-up the input starts at VDD with M1 off and out saturated low, and Mf alone
+* would take C_det n UT / I0 (about 6 ms with 50 pF) to bring it down. The diode
+* conducts once fb sits a threshold below the input. w/l = 0.15/10 keeps its
+* current under a few pA for the 72 mV of a full-scale event at ff, 70 C.
+XMCL fb fb in VDD sg13_lv_pmos w=0.15u l=10u ng=1
 
 * pole-zero network, N = 20: 40 units of 100 fF and 20 copies of Mf
 XCPZ1 pz out cap_cmim w=8.11u l=8.11u
@@ -138,12 +140,4 @@ XCI5 in plate_big cap_cmim w=3.214u l=3.214u
 XCI6 in plate_big cap_cmim w=3.214u l=3.214u
 XCI7 in plate_big cap_cmim w=3.214u l=3.214u
 
-* estimated wire loads
-Cwin in VSS 60f
-Cwhiz hiz VSS 15f
-Cwout out VSS 40f
-Cwfold fold VSS 20f
-* n-well of the PMOS follower, which sits on out
-Cwell out VSS 30f
-Cwmid mid VSS 10f
 .ends csa_core

@@ -127,6 +127,13 @@ proc bench_loop {dir} {
     measure::figure crossing_no_detector_mhz [expr {$crossing * 1e-6}]
 }
 
+# the core alone drawn, no detector
+proc bench_csa_loop {dir} {
+    lassign [loop_margin [file join $dir loop_no_detector.dat]] margin crossing
+    measure::figure pm_no_detector_deg $margin
+    measure::figure crossing_no_detector_mhz [expr {$crossing * 1e-6}]
+}
+
 proc bench_shaper_loop {dir} {
     lassign [loop_margin [file join $dir shaper_loop.dat]] margin crossing
     measure::figure pm_deg $margin

@@ -1,0 +1,59 @@
+csa_loop: CSA loop gain with no detector, the core alone drawn
+* The other leaves stay schematic and are included here; only csa_core comes from
+* the sign-off's cells. The probe sits between out (the follower) and fb (the far
+* end of Cf and Mf), as in the channel's loop bench.
+.include $ROOT/circuits/bias_ref.spice
+.include $ROOT/circuits/reset_bias.spice
+.include $ROOT/circuits/bias_filter.spice
+.include $ROOT/circuits/shaper.spice
+.include $ROOT/circuits/disc.spice
+.include $ROOT/circuits/inject.spice
+
+* supplies
+Vdd VDD 0 {vdd}
+Vddd VDDD 0 {vddd}
+* tester's own logic supply, kept off the channel's VDDD
+Vtst VTST 0 {vddd}
+
+* channel with nothing on the input
+Xbias VDD 0 ib_csa ib_shaper ib_disc ib_reset bias_ref
+Xreset VDD 0 ib_reset vgf reset_bias
+Xfilter VDD 0 ib_csa vbn bias_filter
+Xcsa VDD 0 vbn vgf in out fb pz plate_small plate_big vcasc vcasc csa_core
+Xshaper VDD 0 ib_shaper pz shaped ga ga shaper
+Xdisc VDD VDDD 0 ib_disc shaped vth hit disc
+Xinject VDD VDDD 0 test_level inj_small inj_big plate_small plate_big inject
+Cload shaped 0 1p
+Vprobe fb out dc 0 ac 0
+Iprobe 0 fb dc 0 ac 0
+
+* tester side, idle
+Vth vth 0 1.0
+Vtl tlsrc 0 0
+Rtl tlsrc test_level 1k
+Xbs inj_small 0 VTST 0 sg13g2_buf_1
+Xbb inj_big 0 VTST 0 sg13g2_buf_1
+
+* start the operating-point search near the input's level, one V_SG below VDD, because
+* the reset's picoampere currents leave Newton little to go on there
+.nodeset v(in)={vdd-0.3} v(out)={vdd-0.3} v(xcsa.fold)={vdd-0.64} v(xcsa.hiz)={vdd-0.39}
+
+.control
+* Tian: a voltage injection, then a current injection, at the same break
+alter Vprobe ac = 1
+ac dec 40 10 1g
+let a = i(Vprobe)
+let b = v(fb)
+alter Vprobe ac = 0
+alter Iprobe ac = 1
+ac dec 40 10 1g
+let c = i(Vprobe)
+let d = v(fb)
+let t = -1/(1 - 1/(2*(ac1.a*d - ac1.b*c) + ac1.b + c))
+set wr_singlescale
+set wr_vecnames
+let t_re = real(t)
+let t_im = imag(t)
+wrdata loop_no_detector.dat t_re t_im
+.endc
+.end
