@@ -48,6 +48,7 @@ Rinj2 inj2 0 1k
 .meas tran fast_current find i(VAF) at=60u
 .meas tran slow_current find i(VAS) at=1.05m
 .meas tran bias_ua param='min(fast_current, slow_current) * 1e6'
+.meas tran bias_max_ua param='max(fast_current, slow_current) * 1e6'
 .meas tran vgf_v find v(vgf2) at=1.05m
 
 .end

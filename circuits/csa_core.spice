@@ -62,12 +62,19 @@ XCF2 in fb cap_cmim w=8.11u l=8.11u
 * w=1u l=4u: large enough that Mf and Mpz match within about 5%
 XMF fb vgf in VDD sg13_lv_pmos w=1u l=4u ng=1
 
-* power-up clamp: a PMOS diode from the input to fb, off while out follows the input
+* recovery switch
 * At power-up the input starts at VDD with M1 off and out saturated low, and Mf alone
-* would take C_det n UT / I0 (about 6 ms with 50 pF) to bring it down. The diode
-* conducts once fb sits a threshold below the input. w/l = 0.15/10 keeps its
-* current under a few pA for the 72 mV of a full-scale event at ff, 70 C.
-XMCL fb fb in VDD sg13_lv_pmos w=0.15u l=10u ng=1
+* would take C_det n UT / I0 (about 6 ms with 50 pF) to bring the input down; after an
+* overload, out sits low until Mf has returned the charge. In both cases the cascode
+* has collapsed (hiz near the folding node) and the boost output sits at VDD. XMSD
+* then pulls rst down to hiz and XMSW ties the input to fb until out follows the input
+* and the boost output falls back. XMSD's V_GS is about 0.1 V while the CSA runs.
+* 1/36 of a load unit, 28 nA, holds rst at VDD
+XMSU rst vbp VDD VDD sg13_lv_pmos w=1u l=16u ng=1
+* narrow and long so that it leaks a few pA into hiz while off
+XMSD rst boost hiz VSS sg13_lv_nmos w=0.3u l=2u ng=1
+* gate at VDD and both ends at the input's level while the CSA runs, so it leaks nothing
+XMSW fb rst in VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
 
 * pole-zero network, N = 20: 40 units of 100 fF and 20 copies of Mf
 XCPZ1 pz out cap_cmim w=8.11u l=8.11u

@@ -127,6 +127,15 @@ proc bench_loop {dir} {
     measure::figure crossing_no_detector_mhz [expr {$crossing * 1e-6}]
 }
 
+proc bench_boost_loop {dir} {
+    lassign [loop_margin [file join $dir boost_detector.dat]] margin crossing
+    measure::figure pm_detector_deg $margin
+    measure::figure crossing_detector_mhz [expr {$crossing * 1e-6}]
+    lassign [loop_margin [file join $dir boost_no_detector.dat]] margin crossing
+    measure::figure pm_no_detector_deg $margin
+    measure::figure crossing_no_detector_mhz [expr {$crossing * 1e-6}]
+}
+
 # the core alone drawn, no detector
 proc bench_csa_loop {dir} {
     lassign [loop_margin [file join $dir loop_no_detector.dat]] margin crossing
@@ -158,6 +167,26 @@ proc bench_supply_step {dir} {
     set rise [settle_time $times $shaped [measure::scalar $scalars t_rise]]
     measure::figure false_hits [hits $times $hit $scalars]
     measure::figure recovery_us [expr {max($fall, $rise) * 1e6}]
+}
+
+# Events arrive every period from t_first; the figure counts from the end of the ramp
+proc bench_powerup {dir} {
+    set scalars [measure::read_scalars [file join $dir powerup.par]]
+    set table [measure::read_table [file join $dir powerup.dat]]
+    set times [measure::column $table time]
+    set shaped [measure::column $table v(shaped)]
+    set t_first [measure::scalar $scalars t_first]
+    set period [measure::scalar $scalars period]
+    set amplitudes {}
+    for {set event 0} {$event < int([measure::scalar $scalars events])} {incr event} {
+        lassign [pulse_shape $times $shaped [expr {$t_first + $event * $period}]] baseline peak
+        lappend amplitudes [expr {$peak - $baseline}]
+    }
+    lassign [measure::settled_from $amplitudes 0.01] first settled
+    set answered [expr {$t_first + $first * $period - [measure::scalar $scalars t_ramp]}]
+    measure::figure powerup_us [expr {$answered * 1e6}]
+    measure::figure settled_peak_mv [expr {$settled * 1e3}]
+    measure::figure first_peak_mv [expr {[lindex $amplitudes 0] * 1e3}]
 }
 
 proc bench_power {dir} {

@@ -226,6 +226,28 @@ proc measure::phase_margin {frequencies reals imaginaries} {
     error "measure: the loop gain never falls to 1"
 }
 
+# Index of the first of a train of amplitudes from which every one lies within
+# tolerance (a fraction) of the settled amplitude, the mean of the last three. The
+# last three must agree within a fifth of the tolerance, or the train never settled.
+proc measure::settled_from {amplitudes tolerance} {
+    set count [llength $amplitudes]
+    if {$count < 4} { error "measure: a settling train needs four or more amplitudes" }
+    set tail [lrange $amplitudes end-2 end]
+    set settled [expr {([lindex $tail 0] + [lindex $tail 1] + [lindex $tail 2]) / 3.0}]
+    if {$settled <= 0} { error "measure: the settled amplitude $settled is not positive" }
+    foreach amplitude $tail {
+        if {abs($amplitude - $settled) > $tolerance * $settled / 5.0} {
+            error "measure: the train has not settled by its last three amplitudes ($tail)"
+        }
+    }
+    set first $count
+    for {set index [expr {$count - 1}]} {$index >= 0} {incr index -1} {
+        if {abs([lindex $amplitudes $index] - $settled) > $tolerance * $settled} break
+        set first $index
+    }
+    return [list $first $settled]
+}
+
 proc measure::figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }

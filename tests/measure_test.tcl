@@ -172,6 +172,18 @@ lassign [measure::phase_margin $frequencies $reals3 $imaginaries3] margin3 cross
 check "an unstable three-pole loop gives a margin near -84 degrees" [near $margin3 -84.0 2.0]
 check "a loop gain below 1 at the start fails" [fails {measure::phase_margin {1 2} {0.5 0.4} {0 0}}]
 
+puts "settling of a train of amplitudes"
+lassign [measure::settled_from {0.1 0.5 0.98 0.995 1.0 1.0 1.0} 0.01] first settled
+check "a train settles from its fourth amplitude" [expr {$first == 3}]
+check "the settled amplitude is the mean of the last three" [near $settled 1.0 1e-12]
+lassign [measure::settled_from {0.1 0.5 1.02 1.005 1.0 1.0 1.0} 0.01] first
+check "an overshoot counts like a shortfall" [expr {$first == 3}]
+lassign [measure::settled_from {1.0 0.5 1.0 1.0 1.0 1.0} 0.01] first
+check "a dip after an early good amplitude counts from after the dip" [expr {$first == 2}]
+check "a train still rising at its end fails" [fails {measure::settled_from {0.1 0.5 0.9 0.95 1.0} 0.01}]
+check "a train of three fails" [fails {measure::settled_from {1.0 1.0 1.0} 0.01}]
+check "a train of zeros fails" [fails {measure::settled_from {0.0 0.0 0.0 0.0} 0.01}]
+
 puts "pulse figures end to end"
 set dir [file join $work pulse]
 bench_folder $dir
@@ -309,6 +321,30 @@ regexp {pm_detector_deg = (\S+)} $output -> with_detector
 regexp {pm_no_detector_deg = (\S+)} $output -> without_detector
 check "detector file gives the two-pole margin" [near $with_detector $expected_margin 0.5]
 check "no-detector file gives the three-pole margin" [near $without_detector -84.0 2.0]
+
+puts "power-up figures end to end"
+set dir [file join $work powerup]
+bench_folder $dir
+set rows {}
+for {set step 0} {$step <= 21000} {incr step} {
+    set t [expr {$step * 0.1e-6}]
+    # events every 200 us from 50 us; 30%, 90%, 99.5% and then the full 300 mV
+    set shaped 0.4
+    foreach event {0 1 2 3 4 5 6 7 8 9} share {0.3 0.9 0.995 1 1 1 1 1 1 1} {
+        set shaped [expr {$shaped + [crrc $t [expr {50e-6 + $event * 200e-6}] 0.8e-6 [expr {0.3 * $share}] 0.0]}]
+    }
+    lappend rows [list $t $shaped]
+}
+write_table [file join $dir powerup.dat] {time v(shaped)} $rows
+write_file [file join $dir powerup.par] "t_ramp = 10e-6\nt_first = 50e-6\nperiod = 200e-6\nevents = 10\n"
+set output [exec tclsh [file join $root scripts figures.tcl] powerup $dir]
+puts [string trim $output]
+regexp {powerup_us = (\S+)} $output -> powerup
+regexp {settled_peak_mv = (\S+)} $output -> settled_peak
+check "the third event is the first within 1%, 440 us after the ramp" [near $powerup 440.0 0.01]
+check "settled peak 300 mV" [near $settled_peak 300.0 0.5]
+write_file [file join $dir powerup.par] "t_ramp = 10e-6\nt_first = 50e-6\nperiod = 200e-6\nevents = 3\n"
+check "too short a train fails" [catch {exec tclsh [file join $root scripts figures.tcl] powerup $dir}]
 
 puts "noise figures end to end"
 set dir [file join $work noise]
