@@ -3,10 +3,10 @@
 * ib: 1 uA sourced by bias_ref; vbn: filtered gate to M2, the boost sink and the local mirrors
 .subckt bias_filter VDD VSS ib vbn
 
-* NMOS unit w=1u l=16u at 1 uA: Vov near 0.33 V keeps gm2 small against gm1
-XMNB ib ib VSS VSS sg13_lv_nmos w=1u l=16u ng=1
+* the NMOS unit that M2 copies 28 times, w=2u l=16u at 1 uA
+XMNB ib ib VSS VSS sg13_lv_nmos w=2u l=16u ng=1
 
-* M2 copies the reference 22 times, noise and all: a 6 MOhm, 4 pF low-pass (plus M2's own
+* M2 copies the reference 28 times, noise and all: a 6 MOhm, 4 pF low-pass (plus M2's own
 * 3 pF of gate) takes the reference's noise out of the shaping band (4 kHz)
 XRFN ib vbn VSS rhigh w=0.5u l=1851u b=0
 XCFN vbn VSS cap_cmim w=51.6u l=51.6u

@@ -3,11 +3,11 @@
 * in: detector input; fb: far end of Cf and Mf, tied to out by the channel
 * out: follower output, drives Cf, Cpz and Mpz; pz: far end of Cpz and Mpz
 * boost: the cascode boost's output; casc: M3's gate, tied to boost by the channel
-* vbn: filtered NMOS bias from bias_filter (1 uA per unit); vgf: reset gate from reset_bias
+* vbn: filtered NMOS bias from bias_filter (1 uA per w=2u l=16u unit); vgf: reset gate from reset_bias
 .subckt csa_core VDD VSS vbn vgf in out fb pz plate_small plate_big boost casc
 
 * local bias
-XMNP vbp vbn VSS VSS sg13_lv_nmos w=1u l=16u ng=1
+XMNP vbp vbn VSS VSS sg13_lv_nmos w=2u l=16u ng=1
 * PMOS unit w=18u l=8u at 1 uA: moderate inversion, so the load saturates in the 0.25 V that
 * it keeps at ff, 70 C; L = 8 um for its output resistance
 XMPD vbp vbp VDD VDD sg13_lv_pmos w=18u l=8u ng=1
@@ -18,20 +18,25 @@ XMPD vbp vbp VDD VDD sg13_lv_pmos w=18u l=8u ng=1
 * which a weak-inversion NMOS alone (intrinsic gain near 30, DIBL) cannot give.
 * w=1u l=4u: V_SG 0.31 to 0.38 V above M1's over the corners, at 1 uA
 XMB boost fold VDD VDD sg13_lv_pmos w=1u l=4u ng=1
-XMBS boost vbn VSS VSS sg13_lv_nmos w=1u l=16u ng=1
-* puts the boost loop's crossing near 4 MHz: above the CSA's 0.7 MHz crossing with the
+XMBS boost vbn VSS VSS sg13_lv_nmos w=2u l=16u ng=1
+* puts the boost loop's crossing near 1.5 MHz: above the CSA's 0.8 MHz crossing with the
 * detector, so its doublet settles early, and well below the 27 MHz folding-node pole
 XCB boost VSS cap_cmim w=18.2u l=18.2u
 * low-Vov NMOS diode for the follower sink, which has only 0.31 V at ss, 0 C
 XMPN vbn2 vbp VDD VDD sg13_lv_pmos w=18u l=8u ng=1
 XMN2 vbn2 vbn2 VSS VSS sg13_lv_nmos w=4u l=2u ng=1
 
-* input device, 19 uA = 22 uA in M2 less 3 uA in the load
-* w=580u l=0.5u from scripts/enc_sweep.tcl: Cox W L = 3.2 pF, I = 0.08 I_S (weak inversion)
-XM1 fold in VDD VDD sg13_lv_pmos w=580u l=0.5u ng=58
+* input device, 25 uA = 28 uA in M2 less 3 uA in the load
+* scripts/enc_sweep.tcl gives w=690u l=0.5u at 25 uA and 0.69 us (Cox W L = 3.8 pF, weak
+* inversion). 76 fingers sit on the sweep's flat optimum at 32.9 nA/um, the current density
+* that the replicas in reset_bias and the shaper copy.
+XM1 fold in VDD VDD sg13_lv_pmos w=760u l=0.5u ng=76
 
-* folding sink, 22 units
-XM2 fold vbn VSS VSS sg13_lv_nmos w=22u l=16u ng=22
+* folding sink, 28 units
+* w=2u: Vov near 0.23 V keeps M2 saturated with the folding node at 0.36 V (ss, 70 C,
+* 1.08 V, low-resistance passives); w=1u units sat at the knee there, and a 10 mV
+* supply step moved their current by 0.36%, a 40,000-electron charge through 50 pF
+XM2 fold vbn VSS VSS sg13_lv_nmos w=56u l=16u ng=28
 
 * cascode at 3 uA in weak inversion, short L keeps the folding-node pole gm3/Cx near 27 MHz
 XM3 hiz casc fold VSS sg13_lv_nmos w=12u l=1u ng=2

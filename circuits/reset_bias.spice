@@ -10,7 +10,7 @@ XMNC ib ib ngate VSS sg13_lv_nmos w=30u l=4u ng=60
 
 * copy the CSA input level
 * 6 of the 15 units give 0.4 uA, M1's current density in 12.2 um of its
-* width (19 uA in 580 um), with a cascode at ib as in the diode stack
+* width (25 uA in 760 um), with a cascode at ib as in the diode stack
 XMNR copy_mid ngate VSS VSS sg13_lv_nmos w=3u l=4u ng=6
 XMNRC in_copy ib copy_mid VSS sg13_lv_nmos w=3u l=4u ng=6
 * M1's length and finger width

@@ -25,11 +25,11 @@ set k 1.380649e-23
 set temp 300.15
 set ut [expr {$k * $temp / $q}]
 set e_const [expr {exp(1.0)}]
-set current 19e-6
+set current 25e-6
 set c_det 50e-12
 # Cf, the two injection capacitors and the input wiring, seen beside the detector
 set c_fixed 0.45e-12
-set tau 0.64e-6
+set tau 0.69e-6
 set i_det 10e-12
 set lengths {0.13 0.2 0.3 0.5 1.0}
 set w_char 10.0
