@@ -254,7 +254,7 @@ set choice [lindex [lsort -real -index 7 $summary] 0]
 lassign $choice length cg width weak thermal flicker parallel total
 puts [format "chosen: L = %.2f um, W = %.0f um, Cg = %.2f pF, ENC = %.0f e- at %.2f us" \
     $length $width [expr {$cg * 1e12}] $total [expr {$tau * 1e6}]]
-puts [format "as drawn: %d fingers of %.0f um" [expr {round($width / $w_char)}] $w_char]
+puts [format "nearest whole fingers: %d of %.0f um" [expr {round($width / $w_char)}] $w_char]
 
 # write the sweep for the plot
 set data [file join $out enc_sweep.dat]
