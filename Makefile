@@ -50,5 +50,21 @@ enc:
 
 plots: enc
 
+# each block's shortest bench at the corners between the sign-off's, outside CI
+CROSSING_BENCHES ?= loop boost_loop shaper_loop startup offsets pulse noise power supply_step powerup
+
+.PHONY: crossings
+crossings: logic
+	tclsh scripts/crossings.tcl $(CROSSING_BENCHES)
+
 clean:
 	rm -rf build
+
+# the CSA core's layout from its netlist, with the kit's PCells (KLayout's Python module)
+gds:
+	@mkdir -p build/gds build/pycache
+	PYTHONPYCACHEPREFIX=build/pycache $${PYTHON_EXE:-python3} layout/csa_core.py
+
+# the picture of the layout in doc/layout.rst, from the GDS that gds makes
+layout_png:
+	klayout -zz -r layout/plot.py -rd gds=build/gds/csa_core.gds -rd png=doc/layout.png

@@ -34,7 +34,10 @@ Ainputs [hit test_en test_clk] [hit_d test_en_d test_clk_d] logic_in
 Aseq [hit_d test_en_d test_clk_d]
 + [inj_small_d inj_big_d st_done_d st_pass_d big3_d big2_d big1_d big0_d small3_d small2_d small1_d small0_d]
 + sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/selftest_cosim.vvp"] delay=0.2n
+* 1 ns of output delay lets d_cosim pass most outputs on without cutting the analog
+* timestep; with 0.2 ns the cut steps fell 60 fs short of Icarus' time at tt and
+* ngspice stopped with "time reversal in Icarus Shim VPI"
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/selftest_cosim.vvp"] delay=1n
 
 * Injection controls through kit buffers
 Ainject [inj_small_d inj_big_d] [inj_small_dac inj_big_dac] logic_out
