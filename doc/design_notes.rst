@@ -1,17 +1,18 @@
 Design notes
 ============
 
-Each failure met while designing the first cut is kept here with its cause
-and its fix. Figures are from the schematic at the named corner. Those that
-the CI run (``signoff run signoff/maaqfe.toml``) prints are marked (CI); the
-others come from one-off ngspice runs outside CI, on copies of the CI run's
-decks with other nodes saved, and no make target repeats them.
+Each failure met while designing the channel is kept here with its cause
+and its fix. Figures are from the schematic at the named corner unless they
+say extracted. Those that the CI run (``signoff run signoff/maaqfe.toml``)
+prints are marked (CI); the others come from one-off ngspice runs outside CI,
+on copies of the CI run's decks with other nodes saved, and no make target
+repeats them.
 
-Failures and fixes
-------------------
+First cut
+---------
 
 Follower headroom
-   The plan's single long NMOS follower leaves the PMOS load V_SG1 minus the
+   A single long NMOS follower leaves the PMOS load V_SG1 minus the
    follower's V_GS. With its body on VSS and its source near 0.9 V, the
    follower's V_GS was 0.27 V (tt) to 0.31 V (ss, 0 C) against V_SG1 of
    0.21 V (ff, 70 C) to 0.37 V (ss, 0 C), so the load had 0.1 V or less and
@@ -43,7 +44,7 @@ Gate tunnelling of M1
    (ff, 70 C) and the baseline error 0.36%.
 
 Reset current
-   The plan's I0 of 50 pA is of the order of M1's gate current (19 pA at tt,
+   An I0 of 50 pA is of the order of M1's gate current (19 pA at tt,
    up to 100 pA at the corners even with the folding node fixed), which would
    leave the reset almost no range. Fix: I0 near 250 pA from reset_bias
    (190 to 330 pA over the corners). The reset time constant is then near
@@ -86,8 +87,87 @@ Self-test and d_cosim
    run"). The self-test bench measures the baseline in one transient, stops at
    100 us, sets the threshold and resumes.
 
+Corners, mismatch and the drawn core
+------------------------------------
+
+Power-up
+   After a 10 us supply ramp the input starts at VDD, M1 is off and out sits
+   saturated near 0.35 V. Mf alone brought the input down, and its current
+   falls exponentially as the input nears its operating level, so the CSA
+   answered an event only after 5.5 ms at tt and 8 ms at ss, 0 C while
+   ``shaped`` looked normal. Three circuits were tried.
+
+   1. A PMOS diode from the input to fb (w=0.15u l=10u) brought tt to 0.6 ms.
+      At ss it stops conducting one threshold, about 0.45 V, above out's
+      saturated level, which is above the input's operating level (0.72 V at
+      ss, 0 C), so the channel still gave no pulse after 3 ms.
+   2. A switch from the input to fb, closed while the folding node sat at VSS,
+      ended the first phase, but it opened as soon as M1 carried its share.
+      Cf then still held 0.3 V, the cascode had collapsed (hiz at the folding
+      node) and the CSA ran with a gain near 90, so Mf took another 1 ms to
+      bring out up. Sensing hiz instead put the threshold within 0.1 V of the
+      collapsed level at ss, 0 C, where the switch settled half on.
+   3. The boost output is the clean flag: it sits at VDD whenever the cascode
+      has collapsed, and 0.2 to 0.3 V below VDD while the CSA runs. XMSD
+      (gate on boost, source on hiz) pulls rst down and the PMOS XMSW ties the
+      input to fb until out follows the input. The channel answers within 1%
+      of its settled peak 640 us after the ramp at tt and 1,040 us at ss, 0 C
+      (schematic). The same switch cuts the recovery from an overload.
+
+   The power-up bench first fired an event every 100 us. At ss, 0 C that is
+   10,000 full-scale events a second against a reset ceiling of about 13,000
+   (I0 of 190 pA), and the train itself held the CSA down. The bench now
+   fires every 200 us.
+
+Operating point with the recovery devices
+   With the first power-up diode the loop bench's operating point at tt
+   failed (source stepping failed). Every deck now gives ngspice the folding
+   node and hiz as well as the input and out in its ``.nodeset``.
+
+Supply step with low-resistance passives
+   At ss devices with bcs passives, 1.08 V and 70 C (a crossing outside the
+   sign-off corners) a 10 mV supply step gave a false hit: shaped moved
+   145 mV. The reference runs 23% above typical there, M2's 28 units of
+   w=1u l=16u needed 0.33 V of V_DS and the folding node gave them 0.36 V, so
+   M2 sat at its knee. The step moved M2's current by 118 nA of 33 uA, M1's
+   V_SG by 0.13 mV, and through the 50 pF detector that is 5 fC (about 31,000
+   electrons). A wider boost device lifts the folding node, but at ss, 0 C
+   the cascode then collapsed (gain 17.8 mV/fC, baseline 1.7% with w=2u).
+   Fix: the NMOS unit of bias_filter, M2, the boost sink and the local mirror
+   went to w=2u, Vov near 0.23 V. The crossing now gives no false hit.
+
+Self-test and d_cosim time reversal
+   With the new CSA the self-test at tt stopped with "time reversal in Icarus
+   Shim VPI": after the cosimulator produced an output, d_cosim cut the analog
+   timestep to 0.07 ns past it, ngspice ended that step 60 fs before Icarus'
+   time, and Icarus cannot step back. With 1 ns of output delay d_cosim passes
+   most outputs on without cutting the step, and the run completes.
+
+Baseline at ss, 0 C
+   The longer time constant of the ENC attempt below (0.69 us) raised the
+   baseline 10 us after a full-scale event at ss, 0 C from 0.64% to 0.84% of
+   full scale on the schematic, against the 1% limit.
+
+Attempts on rows still missed
+-----------------------------
+
+ENC at typical, stretch goal of 2,000 electrons (the first cut gave 2,280):
+
+1. M1 from 19 to 25 uA (M2 from 22 to 28 units), 76 fingers so that M1 keeps
+   the current density that the replicas in reset_bias and the shaper copy,
+   and tau from 0.64 to 0.69 us with C2 at 3 x 77 fF to hold the peak near
+   300 mV and the peaking time near 1.05 us. This gave 1,994 electrons at tt
+   (schematic). The w=2u NMOS units needed for the supply step above raised
+   it to 2,004 electrons, 0.2% over the goal. On the same bench the minimum
+   lies at 110 to 160 fingers (1,980 electrons), where M1's current density
+   falls by a third and the replicas would need new sizes; the sweep's
+   equations put the optimum at 690 um.
+
 Budgets against the first cut
 -----------------------------
+
+These figures are the first cut's (M1 at 19 uA, tau 0.64 us), kept as the
+record against which the second stage was planned.
 
 Power at 1.2 V, 27 C, typical, logic idle (the total from ``benches/power.sp``
 in CI, the split from a copy of that deck with one ammeter for each block):
@@ -96,7 +176,7 @@ in CI, the split from a copy of that deck with one ammeter for each block):
    :header-rows: 1
 
    * - block
-     - plan (uA)
+     - budget (uA)
      - first cut (uA)
    * - CSA: M1, cascode branch, followers, local bias
      - 19 + 6 + 8
@@ -115,8 +195,8 @@ in CI, the split from a copy of that deck with one ammeter for each block):
      - 56.5 (67.8 uW)
 
 ENC at tt with 50 pF, estimated from .noise: 2,280 electrons (CI) against
-the plan's 1,850. The sweep's equations give 2,490 electrons for M1 alone at
-0.64 us with the kit's thermal-noise factor of 1.2 (the plan assumed the
+a budget of 1,850. The sweep's equations give 2,490 electrons for M1 alone at
+0.64 us with the kit's thermal-noise factor of 1.2 (the budget assumed the
 weak-inversion value near 0.7), so M1 is most of it. A split of the rest by
 source was not run: ngspice's per-device noise listing for these OSDI models
 did not add up to the total and was not used. Removing the reference's noise
@@ -125,7 +205,7 @@ goal of 2,000 electrons at tt is not met; the binding limit of 3,000 is met
 at every corner (at most 2,690 at ff, 70 C).
 
 CSA rise with the detector: 537 ns from 10% to 90% at tt (a time constant
-near 250 ns) against the plan's 190 ns, from a copy of the pulse deck that
+near 250 ns) against the 190 ns budgeted, from a copy of the pulse deck that
 saves the CSA output.
 
 Headroom (operating point of a copy of the pulse deck at each corner):
@@ -170,5 +250,5 @@ Headroom (operating point of a copy of the pulse deck at each corner):
      - 0.39
      - 4.1
 
-The plan held the shaper's virtual ground within 2 mV of the input; at ff the
+The budget held the shaper's virtual ground within 2 mV of the input; at ff the
 first cut is 2.1 and 4.1 mV apart.
