@@ -5,7 +5,7 @@ CORNER ?= tt
 BENCH ?= pulse
 VVP := build/logic/selftest_cosim.vvp
 
-.PHONY: all logic pulse bench corners test unit signoff pending enc plots clean
+.PHONY: all logic pulse bench corners test unit signoff pending enc plots drift gds layout_png clean
 
 all: logic
 
@@ -49,6 +49,11 @@ enc:
 	tclsh scripts/enc_sweep.tcl -plot doc/enc_sweep.png
 
 plots: enc
+
+# shaped baseline against temperature and supply at tt, outside CI
+drift: logic
+	signoff sim $(CONFIG) offsets --corner tt --samples 0 --at temp=0,27,70 --out build/drift/temp
+	signoff sim $(CONFIG) offsets --corner tt --samples 0 --at vdd=1.08,1.2,1.32 --out build/drift/vdd
 
 # each block's shortest bench at the corners between the sign-off's, outside CI
 CROSSING_BENCHES ?= loop boost_loop shaper_loop startup offsets pulse noise power supply_step powerup
