@@ -2,9 +2,11 @@ maaqfe self-test with no detector
 
 .include $ROOT/circuits/maaqfe_channel.spice
 
-* Supplies
-Vvdd VDD 0 {vdd}
-Vvddd VDDD 0 {vddd}
+* Supplies, ramped from zero in 10 us
+* The run starts from power-up rather than from an operating point, which d_cosim could
+* not survive if Newton failed and ngspice fell back on a transient of its own.
+Vvdd VDD 0 pwl(0 0 10u {vdd})
+Vvddd VDDD 0 pwl(0 0 10u {vddd})
 Vvss VSS 0 0
 
 * Channel with no detector, output loaded with 1 pF
@@ -22,7 +24,7 @@ Rvth vth_source vth 10k
 Vclk clk_source VSS PULSE(0 {vddd} 0.5u 1n 1n 499n 1u)
 Rclk clk_source test_clk 50
 Cclk test_clk VSS 1p
-Ven en_source VSS PULSE(0 {vddd} 102.2u 1n 1n 1 2)
+Ven en_source VSS PULSE(0 {vddd} 402.2u 1n 1n 1 2)
 Ren en_source test_en 50
 Cen test_en VSS 1p
 
@@ -50,38 +52,35 @@ Astatus [st_done_d st_pass_d big3_d big2_d big1_d big0_d small3_d small2_d small
 + [st_done st_pass big3 big2 big1 big0 small3 small2 small1 small0] status_out
 .model status_out dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n
 
-* start the operating-point search near the input's level, one V_SG below VDD, because
-* the reset's picoampere currents leave Newton little to go on there
-.nodeset v(in)={vdd-0.3} v(xch.out)={vdd-0.3} v(xch.xcsa.fold)={vdd-0.64} v(xch.xcsa.hiz)={vdd-0.39}
 
 .control
 save shaped vth st_done st_pass big3 big2 big1 big0 small3 small2 small1 small0
 
-* Settle with test_en low and pause at 100 us
+* Power up and settle with test_en low, and pause at 400 us
 * A second tran would restart Icarus, which d_cosim can't do, so the threshold
 * is changed in a paused run.
-stop when time > 100u
-tran 20n 780u 0 100n
+stop when time > 400u
+tran 20n 1080u 0 100n uic
 
 * Set vth at the baseline plus 20,000 electrons at 3.333 uV each
-meas tran baseline_v avg v(shaped) from=90u to=100u
+meas tran baseline_v avg v(shaped) from=390u to=400u
 let vth_level = baseline_v + 20000 * 3.333u
 alter vvth dc = vth_level
 delete all
 resume
 
 * Read the sequencer at the end
-meas tran vth_v find v(vth) at=779u
-meas tran done_bit find v(st_done) at=779u
-meas tran pass_bit find v(st_pass) at=779u
-meas tran big3_bit find v(big3) at=779u
-meas tran big2_bit find v(big2) at=779u
-meas tran big1_bit find v(big1) at=779u
-meas tran big0_bit find v(big0) at=779u
-meas tran small3_bit find v(small3) at=779u
-meas tran small2_bit find v(small2) at=779u
-meas tran small1_bit find v(small1) at=779u
-meas tran small0_bit find v(small0) at=779u
+meas tran vth_v find v(vth) at=1079u
+meas tran done_bit find v(st_done) at=1079u
+meas tran pass_bit find v(st_pass) at=1079u
+meas tran big3_bit find v(big3) at=1079u
+meas tran big2_bit find v(big2) at=1079u
+meas tran big1_bit find v(big1) at=1079u
+meas tran big0_bit find v(big0) at=1079u
+meas tran small3_bit find v(small3) at=1079u
+meas tran small2_bit find v(small2) at=1079u
+meas tran small1_bit find v(small1) at=1079u
+meas tran small0_bit find v(small0) at=1079u
 
 let big_hits = 8 * (big3_bit gt 0.5) + 4 * (big2_bit gt 0.5) + 2 * (big1_bit gt 0.5) + (big0_bit gt 0.5)
 let small_hits = 8 * (small3_bit gt 0.5) + 4 * (small2_bit gt 0.5) + 2 * (small1_bit gt 0.5) + (small0_bit gt 0.5)

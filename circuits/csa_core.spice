@@ -27,7 +27,7 @@ XMPN vbn2 vbp VDD VDD sg13_lv_pmos w=18u l=8u ng=1
 XMN2 vbn2 vbn2 VSS VSS sg13_lv_nmos w=4u l=2u ng=1
 
 * input device, 25 uA = 28 uA in M2 less 3 uA in the load
-* scripts/enc_sweep.tcl gives w=690u l=0.5u at 25 uA and 0.69 us (Cox W L = 3.8 pF, weak
+* scripts/enc_sweep.tcl gives w=654u l=0.5u at 25 uA and 0.64 us (Cox W L = 3.6 pF, weak
 * inversion). 76 fingers sit on the sweep's flat optimum at 32.9 nA/um, the current density
 * that the replicas in reset_bias and the shaper copy.
 XM1 fold in VDD VDD sg13_lv_pmos w=760u l=0.5u ng=76
@@ -71,15 +71,11 @@ XMF fb vgf in VDD sg13_lv_pmos w=1u l=4u ng=1
 * At power-up the input starts at VDD with M1 off and out saturated low, and Mf alone
 * would take C_det n UT / I0 (about 6 ms with 50 pF) to bring the input down; after an
 * overload, out sits low until Mf has returned the charge. In both cases the cascode
-* has collapsed (hiz near the folding node) and the boost output sits at VDD. XMSD
-* then pulls rst down to hiz and XMSW ties the input to fb until out follows the input
-* and the boost output falls back. XMSD's V_GS is about 0.1 V while the CSA runs.
-* 1/36 of a load unit, 28 nA, holds rst at VDD
-XMSU rst vbp VDD VDD sg13_lv_pmos w=1u l=16u ng=1
-* narrow and long so that it leaks a few pA into hiz while off
-XMSD rst boost hiz VSS sg13_lv_nmos w=0.3u l=2u ng=1
-* gate at VDD and both ends at the input's level while the CSA runs, so it leaks nothing
-XMSW fb rst in VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
+* has collapsed and the boost output sits at VDD, so XMSW ties the input to fb until
+* out follows the input and the boost output falls back. While the CSA runs its gate
+* sits within 0.05 V of its source, more than 0.4 V below threshold, and its drain
+* within millivolts of its source, so it leaks nothing.
+XMSW in boost fb VSS sg13_lv_nmos w=1u l=1u ng=1
 
 * pole-zero network, N = 20: 40 units of 100 fF and 20 copies of Mf
 XCPZ1 pz out cap_cmim w=8.11u l=8.11u

@@ -8,8 +8,8 @@
 * local bias from one NMOS unit
 XMNB ib ib VSS VSS sg13_lv_nmos w=1u l=16u ng=1
 
-* series R1, tau = R1 Cpz = 173k x 4 pF = 0.69 us; it also keeps Cpz off the CSA follower
-XR1 pz vg VSS rhigh w=0.5u l=53.4u b=0
+* series R1, tau = R1 Cpz = 160k x 4 pF = 0.64 us; it also keeps Cpz off the CSA follower
+XR1 pz vg VSS rhigh w=0.5u l=49.4u b=0
 
 * input device at M1's current density (4.9 uA in 15 fingers against 25 uA in 76)
 * so that vg sits within mV of the CSA input and Mpz sees Mf's bias
@@ -18,14 +18,14 @@ XMSH ga vg VDD VDD sg13_lv_pmos w=150u l=0.5u ng=15
 * sink, 5 units of 1 uA; long L for output resistance
 XMSK ga ib VSS VSS sg13_lv_nmos w=5u l=16u ng=5
 
-* feedback, tau = R2 C2 = 2.98 MOhm x 231 fF = 0.69 us
-* C2 = 3 units of 77 fF sets 300 mV for 90,000 e- with N = 20, after the CSA's
+* feedback, tau = R2 C2 = 2.84 MOhm x 226 fF = 0.64 us
+* C2 = 3 units of 75 fF sets 300 mV for 90,000 e- with N = 20, after the CSA's
 * charge loss, the follower's gain (near 0.85 with its body effect) and the
 * ballistic deficit of the CSA rise
-XCF1 vg fb cap_cmim w=7.13u l=7.13u
-XCF2 vg fb cap_cmim w=7.13u l=7.13u
-XCF3 vg fb cap_cmim w=7.13u l=7.13u
-XR2 vg fb VSS rhigh w=0.5u l=917u b=0
+XCF1 vg fb cap_cmim w=7.03u l=7.03u
+XCF2 vg fb cap_cmim w=7.03u l=7.03u
+XCF3 vg fb cap_cmim w=7.03u l=7.03u
+XR2 vg fb VSS rhigh w=0.5u l=875u b=0
 
 * baseline shift: 100 nA into vg drops 0.28 V across R2, so ga idles near vg - 0.28 V
 * and has room above it for the 0.39 V peak at the fast corner

@@ -29,7 +29,7 @@ set current 25e-6
 set c_det 50e-12
 # Cf, the two injection capacitors and the input wiring, seen beside the detector
 set c_fixed 0.45e-12
-set tau 0.69e-6
+set tau 0.64e-6
 set i_det 10e-12
 set lengths {0.13 0.2 0.3 0.5 1.0}
 set w_char 10.0

@@ -1,0 +1,193 @@
+The CSA core's layout
+=====================
+
+``csa_core`` is drawn by a script, ``layout/csa_core.py``, in the klayout
+Python module with the kit's PCells (library SG13_dev): every transistor,
+MIM capacitor, tap and via stack is a PCell, joined by straight wires and
+rectangles. The script reads the devices, their sizes and nets from
+``circuits/csa_core.spice`` each time it runs, so a new finger count or unit
+count moves the floorplan with it; a device that it does not know stops it.
+
+.. code-block:: sh
+
+   make gds          # build/gds/csa_core.gds
+   make layout_png   # doc/layout.png, from that GDS
+   signoff run signoff/csa_core.toml
+
+The sign-off configuration judges the drawn core alone: DRC in the kit's
+KLayout decks, LVS against ``circuits/csa_core.spice``, capacitance-only
+extraction, and the CSA loop with no detector on the extracted core (the
+rest of the channel stays schematic in that bench). A planted fault, one
+feedback-capacitor unit with the via under its bottom plate left out, must
+fail LVS.
+
+.. image:: layout.png
+   :width: 100%
+
+The picture is made by ``make layout_png`` from the GDS that ``make gds``
+built from the netlist of the same commit (NWell light blue, Activ green,
+GatPoly red, Metal1 to Metal4 blue, purple, teal and orange, MIM plates in
+brown and gold, port names in black).
+
+Floorplan
+---------
+
+From the bottom up on the left, and the capacitor array on the right:
+
+Input row
+   M1, then Mf among its 20 copies, then the recovery switch XMSW. M1's
+   fingers (10 um wide, L = 0.5 um) stand in one row, or in two rows above 64
+   fingers; with 76 fingers there are two rows of 38, their gate bars face
+   each other under one Metal1 bar, and each row has a dummy finger at each
+   end. The input line runs under the Mf row on Metal2, from M1's gate bar to
+   the injection units; a VDD line between it and the pz line above it
+   shields it.
+
+NMOS mirror
+   The units of M2 with its two references (XMNP, XMBS) in one row of
+   upright units (W = 2 um, L = 16 um), drains down to three Metal2 lines
+   (fold, vbp, boost), sources up to a VSS bus with substrate ties.
+
+Middle row
+   C_L, the cascode M3, the switch's pull-down XMSD, the boost device MB,
+   the switch's pull-up XMSU (its own n-well), C_B, the follower's NMOS XMSN,
+   its sink group, and the follower's PMOS XMSP in an n-well tied to its
+   source, ``out``. Metal4 tracks above them carry VDD, hiz, fold, boost,
+   mid, vbp and rst.
+
+PMOS mirror
+   The load units, the diode, XMPN and the follower's sink XMSPS (W = 18 um,
+   L = 8 um) in one row along the top, sources down to a VDD bus with n-well
+   ties, gates up to one Metal1 line, drains on Metal2 lines across the row.
+
+Capacitor array
+   A column of the seven injection units, six columns of the 8.11 um units
+   (Cf and Cpz), and a ring of dummy units. ``out``, ``fb``, the injection
+   plates and the ring leave it on Metal4 to the left, the input on Metal4
+   downwards, and ``pz`` on TopMetal2 downwards.
+
+Metal3 runs vertically and Metal4 horizontally between the blocks; VDD,
+fold, vbp and boost rise at the left edge, and ``out``, ``fb`` and
+``plate_big`` in a channel left of the array.
+
+Matching
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - arrangement (left to right)
+     - dummies
+   * - NMOS mirror, 30 units
+     - 14 of M2, XMNP, XMBS, 14 of M2: M2's centroid on the row's centre,
+       the two references half a pitch (1.5 um) either side of it
+     - one at each end, all terminals on VSS
+   * - PMOS mirror, 9 units
+     - sink, load, sink, diode, load, XMPN, sink, load, sink: the load's and
+       the sink's centroids on the centre, the diode and XMPN either side
+     - one at each end, all terminals on VDD
+   * - follower sink, 5 units of W = 4 um, L = 2 um
+     - two of XMSNS, XMN2, two of XMSNS
+     - one at each end, on VSS
+   * - Mf and Mpz, 21 units
+     - 10 of Mpz, Mf, 10 of Mpz, on one n-well
+     - one at each end, on VDD
+   * - M1
+     - fingers in one or two rows
+     - one finger at each end of each row, on VDD
+   * - capacitor array
+     - injection column: plate_small's unit in the middle row, plate_big's
+       six around it; the two Cf units in the first big column, one row
+       either side of the middle row; the 40 Cpz units in the other places
+     - a ring of 32 units (30 big, 2 small) with both plates on VSS
+
+The injection units' bottom plates meet outside the array rather than by
+Metal5 straps in their column, so that the input's TopMetal1 straps pass
+over no plate but their own. Dummy transistors have drain, gate and source
+on one net, and dummy capacitors both plates on one net, so LVS drops them;
+the extracted netlist keeps them.
+
+The injection unit is drawn 3.215 um square: the netlist's 3.214 um is not
+on the 5 nm grid. Its area is 0.06% larger, well within LVS's 1%. The
+netlist would match the drawing exactly with ``w=3.215u l=3.215u`` on XCI1
+to XCI7.
+
+Size and extraction
+-------------------
+
+From ``signoff run signoff/csa_core.toml`` on the netlist of this commit
+(M1 with 76 fingers, M2 with 28 units of 2 um):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - outline (csa_core.area_um2)
+     - 196.8 um by 102.3 um, 20,124 um2
+   * - capacitor array
+     - 80.6 um by 85.5 um
+   * - extracted devices
+     - 165 MOS (12 of them dummies), 83 MIM (32 of them dummies)
+   * - wiring capacitance (csa_core.wiring_fF)
+     - 890 fF in 89 capacitors
+
+Couplings to the input in the extracted netlist (``signoff extract
+signoff/csa_core.toml csa_core``): 64 fF to VDD and 14 fF to VSS, 19 fF to
+fold (M1's gate bar beside its drains), 5.7 fF to pz (mostly the two Cf
+units' top plates beside Cpz top plates), 2.7 fF to plate_big and 0.4 fF to
+plate_small (0.45 fF and 0.41 fF for each injection unit), and 1.6 fF to fb.
+Next to Cf (200 fF) the input's coupling to pz is 2.9%. ``fb`` and ``out``
+share 17 fF; the channel joins the two.
+
+CSA loop on the extracted core
+------------------------------
+
+The row ``csa_loop_no_detector_extracted`` of ``signoff run
+signoff/csa_core.toml``, with the schematic's margins from ``signoff sim
+signoff/csa_core.toml csa_loop --schematic`` for comparison:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - crossing, extracted (MHz)
+     - margin, extracted (deg)
+     - crossing, schematic (MHz)
+     - margin, schematic (deg)
+   * - tt
+     - 10.0
+     - 64.0
+     - 11.3
+     - 68.4
+   * - ss, 0 C
+     - 9.5
+     - 61.5
+     - 10.8
+     - 66.3
+   * - ss, 70 C
+     - 9.1
+     - 62.4
+     - 10.3
+     - 66.8
+   * - ff, 0 C
+     - 10.7
+     - 66.2
+     - 12.0
+     - 70.3
+   * - ff, 70 C
+     - 9.8
+     - 66.9
+     - 11.0
+     - 70.5
+
+The wiring lowers the crossing by 11 to 12% and the margin by 3.6 to 4.7
+degrees; the limit is 45 degrees.
+
+The bench finds its operating point only after gmin stepping, on the
+schematic as on the extracted core, and on the extracted core it is
+fragile. In copies of the tt run made outside CI, the extracted netlist
+converged as signoff writes it, but with its devices written in eight other
+orders (nothing else changed) it failed to converge in five; the schematic
+converged in each of eight orders.
