@@ -7,7 +7,7 @@ VVP := build/logic/selftest_cosim.vvp
 
 .PHONY: all logic pulse bench corners test unit signoff pending enc plots drift gds layout_png clean
 
-all: logic
+all: logic gds
 
 # self-test sequencer for the whole-channel bench (Icarus through ngspice's d_cosim)
 logic: $(VVP)
@@ -17,19 +17,19 @@ $(VVP): rtl/selftest_seq.sv benches/selftest_cosim.sv
 	iverilog -g2012 -Wall -s selftest_cosim -o $@ benches/selftest_cosim.sv rtl/selftest_seq.sv
 
 # the whole channel at typical on one 90,000-electron event
-pulse:
+pulse: logic gds
 	signoff sim $(CONFIG) pulse --corner tt --samples 0 | sed -n '1p' | tr ',' '\n' | grep -E 'peak_mv|peaking_us|hits'
 
 # one bench at one corner, e.g. make bench BENCH=noise CORNER=ff_hot
-bench: logic
+bench: logic gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 # one bench at every corner
-corners: logic
+corners: logic gds
 	signoff sim $(CONFIG) $(BENCH) --samples 0
 
 # everything CI runs
-test: unit logic signoff pending
+test: unit logic gds signoff pending
 
 unit:
 	@mkdir -p build
@@ -37,7 +37,9 @@ unit:
 	tclsh tests/logic/run.tcl | tee build/logic_test.log
 	@grep -q '^PASS' build/logic_test.log || { echo "logic test: no PASS line"; exit 1; }
 
-signoff: logic
+# the drawn core on its own, then the whole channel on its extraction
+signoff: logic gds
+	signoff run signoff/csa_core.toml
 	signoff run $(CONFIG)
 
 pending:
@@ -51,7 +53,7 @@ enc:
 plots: enc
 
 # shaped baseline against temperature and supply at tt, outside CI
-drift: logic
+drift: logic gds
 	signoff sim $(CONFIG) offsets --corner tt --samples 0 --at temp=0,27,70 --out build/drift/temp
 	signoff sim $(CONFIG) offsets --corner tt --samples 0 --at vdd=1.08,1.2,1.32 --out build/drift/vdd
 
@@ -59,14 +61,16 @@ drift: logic
 CROSSING_BENCHES ?= loop boost_loop shaper_loop startup offsets pulse noise power supply_step powerup
 
 .PHONY: crossings
-crossings: logic
+crossings: logic gds
 	tclsh scripts/crossings.tcl $(CROSSING_BENCHES)
 
 clean:
 	rm -rf build
 
 # the CSA core's layout from its netlist, with the kit's PCells (KLayout's Python module)
-gds:
+gds: build/gds/csa_core.gds
+
+build/gds/csa_core.gds: layout/csa_core.py layout/sg13_draw.py circuits/csa_core.spice
 	@mkdir -p build/gds build/pycache
 	PYTHONPYCACHEPREFIX=build/pycache $${PYTHON_EXE:-python3} layout/csa_core.py
 

@@ -49,10 +49,6 @@ Xbb inj_big 0 VTST 0 sg13g2_buf_1
 + v(xcsa1.fold)={vdd-0.64} v(xcsa2.fold)={vdd-0.64} v(xcsa1.hiz)={vdd-0.39} v(xcsa2.hiz)={vdd-0.39}
 
 .control
-* fall back on a 1.5 ms power-up when Newton and its stepping fail, which they can on
-* the extracted core, where the reset's picoampere currents leave the operating point
-* ill-conditioned; the channel settles within 1 ms of power-up at every corner
-optran 1 1 1 100n 1.5m 0
 * Tian: a voltage injection, then a current injection, at the same break
 alter Vprobe1 ac = 1
 alter Vprobe2 ac = 1

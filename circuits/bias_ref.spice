@@ -15,7 +15,9 @@ XMN2F mid ngate rtop VSS sg13_lv_nmos w=20u l=1u ng=4
 XMN2G mid ngate rtop VSS sg13_lv_nmos w=20u l=1u ng=4
 XMN2H mid ngate rtop VSS sg13_lv_nmos w=20u l=1u ng=4
 * 79 kOhm sets 0.75 uA from the simulated 60 mV drop (UT ln 8 is 54 mV)
-XR1 rtop VSS VSS rppd w=1u l=37.6u b=7
+* w=2u and 600 um of length: the kit's rppd model saturates its current near 1 mV/um, and
+* with w=1u (300 um) Newton lost the channel's operating point in half of the runs
+XR1 rtop VSS VSS rppd w=2u l=75.2u b=7
 
 * cascode both branches
 * The cascodes repeat the 1:8 ratio, so MN2 runs at the same V_DS as MN1.

@@ -140,12 +140,12 @@ XMPZ19 out vgf pz VDD sg13_lv_pmos w=1u l=4u ng=1
 XMPZ20 out vgf pz VDD sg13_lv_pmos w=1u l=4u ng=1
 
 * test injection, 1 and 6 units of 16 fF
-XCI1 in plate_small cap_cmim w=3.214u l=3.214u
-XCI2 in plate_big cap_cmim w=3.214u l=3.214u
-XCI3 in plate_big cap_cmim w=3.214u l=3.214u
-XCI4 in plate_big cap_cmim w=3.214u l=3.214u
-XCI5 in plate_big cap_cmim w=3.214u l=3.214u
-XCI6 in plate_big cap_cmim w=3.214u l=3.214u
-XCI7 in plate_big cap_cmim w=3.214u l=3.214u
+XCI1 in plate_small cap_cmim w=3.215u l=3.215u
+XCI2 in plate_big cap_cmim w=3.215u l=3.215u
+XCI3 in plate_big cap_cmim w=3.215u l=3.215u
+XCI4 in plate_big cap_cmim w=3.215u l=3.215u
+XCI5 in plate_big cap_cmim w=3.215u l=3.215u
+XCI6 in plate_big cap_cmim w=3.215u l=3.215u
+XCI7 in plate_big cap_cmim w=3.215u l=3.215u
 
 .ends csa_core

@@ -1,27 +1,11 @@
-"""Draws the CSA core, csa_core, for IHP SG13G2 with the kit's PCells.
-
-Run by $PYTHON_EXE (or any Python with the klayout module), from anywhere: it works in the
-project's root, the folder above this one, and writes build/gds/csa_core.gds there. The devices,
-their sizes and nets come from circuits/csa_core.spice when this runs, so finger and unit counts
-follow the netlist; a device that this drawing does not know stops it.
-
-Floorplan (x to the right, y up):
-  - bottom: M1 (one or two rows of fingers, a dummy at each end of a row), then Mf in the middle
-    of its copies Mpz on one n-well, then the recovery switch; the input line runs below them;
-  - above M1: the NMOS mirror (M2 with its references in the middle, dummies at the ends);
-  - middle: C_L, M3, the switch's pull-down, MB, the switch's pull-up, C_B, the follower (MSN,
-    its sink group, MSP in an n-well on its source) in a row, with Metal4 tracks above them;
-  - top: the PMOS mirror (load, diode, follower sinks, common centroid, dummies at the ends);
-  - right: the MIM unit array (injection units in a column, Cf and Cpz units, a ring of dummies).
-Metal1 and Metal2 wire inside a block, Metal3 runs vertically and Metal4 horizontally between
-blocks, Metal5 and TopMetal1 are the MIM plates, and TopMetal2 takes pz out of the array.
-"""
+"""CSA core layout"""
 
 import math
 import os
 import re
 import sys
 
+# work from the project root, so that every path below is relative
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 os.chdir(os.path.join(HERE, ".."))

@@ -1,9 +1,4 @@
-"""Makes doc/layout.png, the picture of the drawn CSA core, from build/gds/csa_core.gds.
-
-Run by KLayout without a window, from the project's root (make layout_png):
-    klayout -zz -r layout/plot.py [-rd gds=...] [-rd png=...] [-rd width=1200] [-rd box=x1,y1,x2,y2]
-box, in um, draws only that part (for a closer look while drawing).
-"""
+"""Layout picture"""
 
 import pya
 

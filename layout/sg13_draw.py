@@ -1,8 +1,4 @@
-"""Drawing helpers for SG13G2 layouts made with the kit's PCells in the klayout Python module.
-
-Coordinates are in um and snap to the 5 nm grid. The kit's PCells come from the library
-SG13_dev, one at a time, and each distinct parameter set is made once.
-"""
+"""SG13G2 PCell drawing helpers"""
 
 import os
 import re

@@ -306,6 +306,10 @@ lappend parts "name = \"crossings\"\n[toml::format_entry {} [dict filter $root_k
 lappend parts [toml::format_entry {[models]} [lindex [toml::entries $limits table models] 0]]
 lappend parts [toml::format_entry {[library]} [lindex [toml::entries $config table library] 0]]
 lappend parts [toml::format_entry {[spice]} [lindex [toml::entries $config table spice] 0]]
+# the drawn cells, so that the crossings simulate the extracted core as the sign-off does
+foreach cell [toml::entries $config array cell] {
+    lappend parts [toml::format_entry {[[cell]]} $cell]
+}
 foreach crossing $crossings {
     dict with crossing {
         lappend parts [join [list {[[corner]]} "name = \"$name\"" "process = \"$process\"" \
