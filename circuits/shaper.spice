@@ -9,7 +9,10 @@
 XMNB ib ib VSS VSS sg13_lv_nmos w=1u l=16u ng=1
 
 * series R1, tau = R1 Cpz = 160k x 4 pF = 0.64 us; it also keeps Cpz off the CSA follower
-XR1 pz vg VSS rhigh w=0.5u l=49.4u b=0
+* The kit's rhigh model saturates its current near 1 mV/um of length. At w=0.5u (49 um)
+* a full-scale pulse's 0.45 uA reached that and cost 5% of the peak at ss, 0 C, so R1
+* is 2 um wide and 198 um long.
+XR1 pz vg VSS rhigh w=2u l=197.6u b=0
 
 * input device at M1's current density (4.9 uA in 15 fingers against 25 uA in 76)
 * so that vg sits within mV of the CSA input and Mpz sees Mf's bias
@@ -25,7 +28,10 @@ XMSK ga ib VSS VSS sg13_lv_nmos w=5u l=16u ng=5
 XCF1 vg fb cap_cmim w=7.03u l=7.03u
 XCF2 vg fb cap_cmim w=7.03u l=7.03u
 XCF3 vg fb cap_cmim w=7.03u l=7.03u
-XR2 vg fb VSS rhigh w=0.5u l=875u b=0
+* w=1u l=1750u keeps the 0.28 V of baseline shift and the pulse under a fifth of the
+* saturation voltage; at 875 um they took a third of it, and Newton lost the channel's
+* operating point in some runs
+XR2 vg fb VSS rhigh w=1u l=1750u b=0
 
 * baseline shift: 100 nA into vg drops 0.28 V across R2, so ga idles near vg - 0.28 V
 * and has room above it for the 0.39 V peak at the fast corner
