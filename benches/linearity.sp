@@ -18,7 +18,7 @@ Xch VDD VDDD 0 in shaped hit vth test_level inj_small inj_big maaqfe_channel
 Cload shaped 0 1p
 
 * tester side, idle
-Vth vthsrc 0 1.0
+Vth vthsrc 0 {vdd-0.55}
 Rth vthsrc vth 10k
 Vtl tlsrc 0 0
 Rtl tlsrc test_level 1k

@@ -23,7 +23,9 @@ Vprobe fb ga dc 0 ac 0
 Iprobe 0 fb dc 0 ac 0
 
 * tester side, idle
-Vth vth 0 1.0
+* threshold above the baseline, inside the discriminator's input range
+Vth vthsrc 0 {vdd-0.55}
+Rth vthsrc vth 10k
 Vtl tlsrc 0 0
 Rtl tlsrc test_level 1k
 Xbs inj_small 0 VTST 0 sg13g2_buf_1

@@ -18,7 +18,7 @@ Xch VDD VDDD 0 in shaped hit vth test_level inj_small inj_big maaqfe_channel
 Cload shaped 0 1p
 
 * tester: threshold DAC through 10k, test level at 0 V through 1k, logic held idle by kit buffers
-Vth vthsrc 0 0.5
+Vth vthsrc 0 {vdd-0.55}
 Rth vthsrc vth 10k
 Vtl tlsrc 0 0
 Rtl tlsrc test_level 1k

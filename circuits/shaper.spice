@@ -8,11 +8,11 @@
 * local bias from one NMOS unit
 XMNB ib ib VSS VSS sg13_lv_nmos w=1u l=16u ng=1
 
-* series R1, tau = R1 Cpz = 160k x 4 pF = 0.64 us; it also keeps Cpz off the CSA follower
+* series R1, 105 squares, tau = R1 Cpz near 0.68 us; it also keeps Cpz off the CSA follower
 * The kit's rhigh model saturates its current near 1 mV/um of length. At w=0.5u (49 um)
 * a full-scale pulse's 0.45 uA reached that and cost 5% of the peak at ss, 0 C, so R1
-* is 2 um wide and 198 um long.
-XR1 pz vg VSS rhigh w=2u l=197.6u b=0
+* is 2 um wide.
+XR1 pz vg VSS rhigh w=2u l=209.5u b=0
 
 * input device at M1's current density (4.9 uA in 15 fingers against 25 uA in 76)
 * so that vg sits within mV of the CSA input and Mpz sees Mf's bias
@@ -21,17 +21,17 @@ XMSH ga vg VDD VDD sg13_lv_pmos w=150u l=0.5u ng=15
 * sink, 5 units of 1 uA; long L for output resistance
 XMSK ga ib VSS VSS sg13_lv_nmos w=5u l=16u ng=5
 
-* feedback, tau = R2 C2 = 2.84 MOhm x 226 fF = 0.64 us
+* feedback, R2 of 1,855 squares and C2, tau = R2 C2 near 0.68 us
 * C2 = 3 units of 75 fF sets 300 mV for 90,000 e- with N = 20, after the CSA's
 * charge loss, the follower's gain (near 0.85 with its body effect) and the
 * ballistic deficit of the CSA rise
 XCF1 vg fb cap_cmim w=7.03u l=7.03u
 XCF2 vg fb cap_cmim w=7.03u l=7.03u
 XCF3 vg fb cap_cmim w=7.03u l=7.03u
-* w=1u l=1750u keeps the 0.28 V of baseline shift and the pulse under a fifth of the
-* saturation voltage; at 875 um they took a third of it, and Newton lost the channel's
+* w=1u keeps the 0.28 V of baseline shift and the pulse under a fifth of the
+* saturation voltage; at w=0.5u they took a third of it, and Newton lost the channel's
 * operating point in some runs
-XR2 vg fb VSS rhigh w=1u l=1750u b=0
+XR2 vg fb VSS rhigh w=1u l=1855u b=0
 
 * baseline shift: 100 nA into vg drops 0.28 V across R2, so ga idles near vg - 0.28 V
 * and has room above it for the 0.39 V peak at the fast corner
