@@ -42,6 +42,10 @@ Rinp ramp inp2 10k
 .nodeset v(in)={vdd-0.3} v(xch.out)={vdd-0.3} v(xch.xcsa.fold)={vdd-0.64} v(xch.xcsa.hiz)={vdd-0.39}
 
 .control
+* fall back on a 1.5 ms power-up when Newton and its stepping fail, as they do in a few
+* percent of runs on the extracted core (the reset's picoampere currents leave the
+* operating point ill-conditioned); the channel settles within 1 ms of power-up
+optran 1 1 1 200n 1.5m 0
 * read the idle channel
 save shaped in xch.xshaper.vg xch.xreset.in_copy vddd
 tran 50n 5u 0 100n

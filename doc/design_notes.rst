@@ -124,6 +124,41 @@ Operating point with the recovery devices
    failed (source stepping failed). Every deck now gives ngspice the folding
    node and hiz as well as the input and out in its ``.nodeset``.
 
+Operating point on the extracted core
+   With Magic's netlist of the core, Newton and its gmin and source stepping
+   failed at tt in the pulse bench, and in about half of the runs when the
+   same netlist was written with its devices in another order. ngspice then
+   falls back on a transient of 10 us, which left the channel unsettled (a
+   peak of 878 mV). A longer fallback (``optran``, 1.5 ms) converged, but
+   gave loop margins that depended on its step (98 and 113 degrees at ff,
+   0 C), so no fallback is used. With the four kit resistors replaced by
+   ideal ones every order converged, and the reference's rppd alone made the
+   difference. The kit's rppd model saturates its current near 1 mV/um, so
+   the 300 um resistor of the beta multiplier could carry only about 4 uA,
+   and the multiplier's equations lost their solution during the stepping.
+   Fix: w=2u and 600 um of length (16 of 16 orders converged), with
+   ``rshunt`` at 1e12 (1 pA per volt, 0.9 pA beside the input's 10 pA of
+   leakage). With ``rshunt`` at 1e14 it failed in 7 of 12 orders. The
+   reference current moved from 1.005 to 1.003 uA at tt.
+
+Recovery switch and the operating point
+   The recovery switch of three devices (a pull-up, a detector on the boost
+   output and a PMOS switch) turned rail to rail for millivolts at its
+   detector, and Newton failed more often with it than without it. One NMOS
+   with its gate on the boost output does the same job with no gain of its
+   own. It sits on the substrate beside Mf's well, with a substrate tie
+   (LU.b), and brings the power-up time to 440 us at tt and 640 us at ss,
+   0 C (schematic).
+
+Merged fingers
+   An extracted netlist of the core's own, with Magic's fingers merged back
+   into one device each and all of Magic's capacitance kept, was tried to
+   cut the run time. The kit's model divides the outer fringe capacitance by
+   the finger count, so M1 as one device of 76 fingers showed 1.28 pF of gate
+   capacitance against 1.43 pF as 76 devices (tt), and the loop margin with
+   no detector read 58.5 degrees against 64.0. The channel simulates Magic's
+   netlist as extracted.
+
 Supply step with low-resistance passives
    At ss devices with bcs passives, 1.08 V and 70 C (a crossing outside the
    sign-off corners) a 10 mV supply step gave a false hit: shaped moved
@@ -143,10 +178,13 @@ Self-test and d_cosim time reversal
    time, and Icarus cannot step back. With 1 ns of output delay d_cosim passes
    most outputs on without cutting the step, and the run completes.
 
-Baseline at ss, 0 C
+Shaping time on the extracted core
    The longer time constant of the ENC attempt below (0.69 us) raised the
    baseline 10 us after a full-scale event at ss, 0 C from 0.64% to 0.84% of
-   full scale on the schematic, against the 1% limit.
+   full scale on the schematic. On the extracted core the CSA rises more
+   slowly, and it read 0.99% at ss, 0 C and a peaking time of 1.092 us at
+   tt, against limits of 1% and 1.1 us. The time constant went back to
+   0.64 us: 0.60% and 1.034 us on the extracted core.
 
 Attempts on rows still missed
 -----------------------------
@@ -156,12 +194,15 @@ ENC at typical, stretch goal of 2,000 electrons (the first cut gave 2,280):
 1. M1 from 19 to 25 uA (M2 from 22 to 28 units), 76 fingers so that M1 keeps
    the current density that the replicas in reset_bias and the shaper copy,
    and tau from 0.64 to 0.69 us with C2 at 3 x 77 fF to hold the peak near
-   300 mV and the peaking time near 1.05 us. This gave 1,994 electrons at tt
-   (schematic). The w=2u NMOS units needed for the supply step above raised
-   it to 2,004 electrons, 0.2% over the goal. On the same bench the minimum
-   lies at 110 to 160 fingers (1,980 electrons), where M1's current density
-   falls by a third and the replicas would need new sizes; the sweep's
-   equations put the optimum at 690 um.
+   300 mV. This gave 1,994 electrons at tt on the schematic, and 2,004 once
+   the NMOS units went to w=2u for the supply step above. On the extracted
+   core the longer tau left too little margin on the baseline and peaking
+   rows (see above) and went back to 0.64 us, which gives 2,018 electrons at
+   tt on the extracted core (CI), 0.9% over the goal. The power is 75 uW.
+   The channel's noise bench puts its minimum at 110 to 160 fingers (1,980
+   electrons on the schematic with tau at 0.69 us), where M1's current
+   density falls by a third and the replicas would need new sizes; the
+   sweep's equations put it at 654 um for 0.64 us.
 
 Budgets against the first cut
 -----------------------------

@@ -75,3 +75,93 @@ row says otherwise.
      - supply_step: no false hit and 1.9 to 5.3 us of recovery at the five
        corners; with the detector returned to VSS at tt, one false hit and
        27 us.
+
+Review of the first cut and of the drawn core
+---------------------------------------------
+
+The measured first cut, and the plan for its drawn core, were read again by
+a reader who had no part in them, with short runs of the CI decks. Cases 7
+to 11 come from that reading of the first cut, cases 12 to 16 from the plan
+for the drawn core. Figures are from the CI run on the extracted core (the
+other leaves schematic) unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - shown by
+   * - 7
+     - After a 10 us supply ramp the CSA output stays saturated low for
+       5.5 ms at tt and 8 ms at ss, 0 C while ``shaped`` looks normal, so a
+       self-test in that window fails a good channel.
+     - a good channel fails its production test
+     - XMSW, an NMOS from the input to fb with its gate on the boost output,
+       conducts only while the cascode has collapsed. The tester waits 2 ms.
+     - powerup: POWERUP_FIG; row powerup_time (at most 2 ms)
+   * - 8
+     - The regulated cascode's boost is a feedback amplifier with no
+       stability check.
+     - a possible oscillation inside the CSA
+     - The boost output and M3's gate are ports of csa_core, tied in the
+       channel, and the boost_loop bench probes between them.
+     - boost_loop: BOOST_FIG; rows boost_phase_margin_detector and
+       boost_phase_margin_no_detector (at least 45 degrees)
+   * - 9
+     - The discriminator's hysteresis fell to 2.2 mV at ff, 70 C with a
+       0.1 V threshold, and was never measured at the threshold in use.
+     - chatter on slow crossings
+     - The offsets bench sweeps a discriminator at the baseline plus 20,000
+       electrons at every corner.
+     - offsets: HYST_FIG; row disc_hysteresis_in_use (2.5 to 10 mV)
+   * - 10
+     - The beta multiplier starts by itself, so a start-up device with its
+       drain on the wrong node changes nothing and the planned start-up
+       fault cannot be caught.
+     - an uncatchable planted fault
+     - A band on the reference current after both ramps, at every corner.
+       The fault to plant is the kick's gate on arm instead of sense, which
+       raises the current to 2.4 uA.
+     - startup: REF_FIG; rows reference_current_low and
+       reference_current_high (0.78 to 1.35 uA). The fault is listed in
+       signoff/pending.
+   * - 11
+     - ENC 2,280 electrons at tt against the 2,000 goal.
+     - stretch goal missed
+     - One attempt: M1 at 25 uA.
+     - noise: ENC_FIG. Still missed; the attempt is counted in the design
+       notes.
+   * - 12
+     - The boost loop lies inside the drawn core, where no probe can be put.
+     - boost row cannot run on the extracted core
+     - The cut is brought out as the ports boost and casc (case 8).
+     - boost_loop on the extracted core, as in case 8
+   * - 13
+     - C2 drawn with 4 units moves the charge gain only to 18.4 mV/fC, inside
+       its band, so the planned shaper fault would be caught by chance.
+     - an uncatchable planted fault
+     - Aim the fault at output_peak_typical and peaking_time_typical at tt.
+     - Not shown yet: the fault is listed in signoff/pending.
+   * - 14
+     - The planned start-up slips are not caught (case 10).
+     - an uncatchable planted fault
+     - The reference-current band and the kick's gate on arm.
+     - As in case 10.
+   * - 15
+     - The layout fault is a patch to the layout script, but a fault copy
+       keeps the clean GDS, and a script that writes by an absolute path
+       would overwrite the real one.
+     - the layout fault cannot be caught
+     - The fault's build is ``make gds``, and the script writes by relative
+       paths only.
+     - signoff/csa_core.toml: the fault layout_cf_via is caught by lvs
+   * - 16
+     - One device per finger in the extracted core slows the channel
+       benches, and CI would pass 30 minutes.
+     - CI time
+     - Budget CI from measured run times; merge fingers only if needed.
+     - CI_FIG. A merged netlist was tried and dropped, because the kit's
+       model gives a merged device less gate capacitance (design notes).

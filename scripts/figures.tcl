@@ -9,17 +9,37 @@ source [file join [file dirname [info script]] measure.tcl]
 
 set electron 1.602177e-19
 
-# A failed operating point lets ngspice carry on from a wrong solution, so a run whose
-# log shows one gives no figures.
+# When Newton and its gmin and source stepping fail, ngspice takes the operating point
+# from a transient from power-up instead. That is an operating point only when the deck
+# made the transient long enough for the channel to settle (its optran line, 1 ms or
+# more); ngspice's own 10 us leaves the reset far from its state.
+proc optran_time {dir} {
+    set deck [file join $dir run.sp]
+    if {![file readable $deck]} { error "the deck $deck is missing" }
+    set handle [open $deck]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line -nocase {^\s*optran\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)} $text -> stop]} {
+        return 10e-6
+    }
+    return [measure::spice_number $stop]
+}
+
 proc check_log {dir} {
     set log [file join $dir run.log]
     if {![file readable $log]} { error "the ngspice log $log is missing" }
     set handle [open $log]
     set text [read $handle]
     close $handle
-    foreach pattern {{source stepping failed} {Transient op failed} {timestep too small}} {
+    foreach pattern {{Transient op failed} {timestep too small}} {
         if {[string first $pattern $text] >= 0} {
             error "the operating point did not converge ('$pattern' in run.log)"
+        }
+    }
+    if {[string first {Transient op started} $text] >= 0} {
+        set runtime [optran_time $dir]
+        if {$runtime < 1e-3} {
+            error "the operating point came from a transient of [format %g $runtime] s, too short to settle"
         }
     }
 }

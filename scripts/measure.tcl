@@ -56,6 +56,16 @@ proc measure::read_scalars {file} {
     return $values
 }
 
+# A SPICE number with an optional scale suffix (1.5m, 100n, 2meg)
+proc measure::spice_number {text} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
+    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?$} $text -> number suffix]} {
+        error "measure: '$text' is not a SPICE number"
+    }
+    if {$suffix eq ""} { return [expr {double($number)}] }
+    return [expr {$number * [dict get $scales [string tolower $suffix]]}]
+}
+
 proc measure::scalar {values name} {
     if {![dict exists $values $name]} {
         error "measure: scalar '$name' is missing"

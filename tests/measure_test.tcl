@@ -66,6 +66,14 @@ set table [measure::read_table [file join $cases ramp.dat]]
 check "columns are read by name" [expr {[measure::column $table v(out)] eq {0.0 1.0 2.0 3.0}}]
 check "an unknown column fails" [fails {measure::column $table v(nothing)}]
 
+puts "SPICE numbers"
+check "1.5m is 1.5e-3" [near [measure::spice_number 1.5m] 1.5e-3 1e-18]
+check "2meg is 2e6, not 2e-3" [near [measure::spice_number 2meg] 2e6 1e-6]
+check "100n is 1e-7" [near [measure::spice_number 100n] 1e-7 1e-20]
+check "a bare 0.25 stays 0.25" [near [measure::spice_number 0.25] 0.25 1e-15]
+check "a number with a stray word fails" [fails {measure::spice_number 1.5ms}]
+check "a word fails" [fails {measure::spice_number ramp}]
+
 puts "interpolation and means"
 set xs {0 1 2 3}
 set ys {0 10 20 30}
@@ -210,9 +218,19 @@ check "pulse peaking 0.9 us" [near $peaking_us 0.9 0.01]
 check "pulse undershoot 1%" [near $undershoot_pct 1.0 0.05]
 check "pulse counts one hit" [expr {$hits == 1}]
 check "pulse gain 20.8 mV/fC" [near $gain 20.805 0.05]
-write_file [file join $dir run.log] "Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\nWarning: source stepping failed\n"
+write_file [file join $dir run.log] "Warning: source stepping failed\nNote: Transient op started\nError: Transient op failed, timestep too small\n"
 check "a run whose operating point failed gives no figures" [catch {exec tclsh [file join $root scripts figures.tcl] pulse $dir}]
 check "the bare log check fails on it too" [catch {exec tclsh [file join $root scripts figures.tcl] converged $dir}]
+set fallback "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+write_file [file join $dir run.log] $fallback
+write_file [file join $dir run.sp] "pulse\n.control\ntran 1n 1u\n.endc\n"
+check "ngspice's own 10 us transient is no operating point" [catch {exec tclsh [file join $root scripts figures.tcl] converged $dir}]
+write_file [file join $dir run.sp] "pulse\n.control\noptran 1 1 1 100n 100u 0\n.endc\n"
+check "a 100 us power-up is no operating point" [catch {exec tclsh [file join $root scripts figures.tcl] converged $dir}]
+write_file [file join $dir run.sp] "pulse\n.control\noptran 1 1 1 100n 1.5m 0\n.endc\n"
+check "a 1.5 ms power-up is" [expr {![catch {exec tclsh [file join $root scripts figures.tcl] converged $dir}]}]
+file delete [file join $dir run.sp]
+check "a fallback without its deck fails" [catch {exec tclsh [file join $root scripts figures.tcl] converged $dir}]
 file delete [file join $dir run.log]
 check "a missing log fails" [catch {exec tclsh [file join $root scripts figures.tcl] converged $dir}]
 bench_folder $dir
