@@ -127,19 +127,27 @@ Operating point with the recovery devices
 Operating point on the extracted core
    With Magic's netlist of the core, Newton and its gmin and source stepping
    failed at tt in the pulse bench, and in about half of the runs when the
-   same netlist was written with its devices in another order. ngspice then
-   falls back on a transient of 10 us, which left the channel unsettled (a
-   peak of 878 mV). A longer fallback (``optran``, 1.5 ms) converged, but
-   gave loop margins that depended on its step (98 and 113 degrees at ff,
-   0 C), so no fallback is used. With the four kit resistors replaced by
-   ideal ones every order converged, and the reference's rppd alone made the
-   difference. The kit's rppd model saturates its current near 1 mV/um, so
-   the 300 um resistor of the beta multiplier could carry only about 4 uA,
-   and the multiplier's equations lost their solution during the stepping.
-   Fix: w=2u and 600 um of length (16 of 16 orders converged), with
-   ``rshunt`` at 1e12 (1 pA per volt, 0.9 pA beside the input's 10 pA of
-   leakage). With ``rshunt`` at 1e14 it failed in 7 of 12 orders. The
-   reference current moved from 1.005 to 1.003 uA at tt.
+   same netlist was written with its devices in another order. With the kit
+   resistors replaced by ideal ones every order converged. The kit's rhigh
+   and rppd models saturate their current near 1 mV/um of length, and three
+   of the resistors were short for their voltage: the beta multiplier's
+   300 um rppd (about 4 uA at most), the shaper's R1 (a full-scale pulse
+   reached saturation and lost 5% of the peak at ss, 0 C) and R2 (its
+   0.28 V of baseline shift took a third of the range). Fix: rppd at w=2u
+   and 600 um, R1 at w=2u, R2 at w=1u, with ``rshunt`` at 1e12 (1 pA per
+   volt, 0.9 pA beside the input's 10 pA of leakage; at 1e14 the op failed
+   in 7 of 12 orders). A few percent of the runs still fail, so every deck
+   that needs an operating point falls back on a transient of 1.5 ms from
+   power-up (``optran 1 1 1 200n 1.5m 0``, 100 ns steps in the small-signal
+   decks, where 200 ns stopped at the reference in two runs). Taking every
+   operating point from the power-up directly (``optran 0 0 0``) failed at
+   most corners. The figures script refuses
+   ngspice's own 10 us fallback, which left the channel unsettled (a peak of
+   878 mV). The fallback agrees with Newton within 0.06% on the peak and
+   0.13 degree on the loop margin. With a supply ramp in the fallback the
+   margins depended on its step (98 and 113 degrees at ff, 0 C), so none is
+   used. The self-test starts from power-up, because d_cosim cannot survive
+   a fallback transient.
 
 Recovery switch and the operating point
    The recovery switch of three devices (a pull-up, a detector on the boost
