@@ -2,9 +2,9 @@ The charge-sensitive amplifier
 ==============================
 
 The CSA is a PMOS-input folded cascode with a level-neutral follower. M1
-(``w=580u l=0.5u``, 58 fingers) runs 19 uA in weak inversion with its source
+(``w=760u l=0.5u``, 76 fingers) runs 25 uA in weak inversion with its source
 on VDD, so the input idles one V_SG below VDD (0.72 V at ss, 0 C and 1.08 V;
-1.10 V at ff, 70 C and 1.32 V). M2 sinks 22 uA at the folding node, and the
+1.10 V at ff, 70 C and 1.32 V). M2 sinks 28 uA at the folding node, and the
 NMOS cascode M3 carries the remaining 3 uA up to the high-impedance node
 ``hiz``, which the PMOS load M4 pulls up. Cf (2 x 100 fF cap_cmim) and the
 subthreshold reset Mf close the loop from the follower output ``out`` back to
@@ -25,9 +25,21 @@ purpose: M1's gate-drain tunnelling current falls with it, and at 0.8 V
 across gate and drain it drew 0.9 nA from the input at ff, 70 C, more than
 the reset can return.
 
-M2 mirrors the bias current 22 times, and with it the reference's noise, so
-its gate is fed through a 6 MOhm, 4 pF low-pass. Without it the ENC at tt was
-10,000 electrons.
+M2 mirrors the bias current 28 times, and with it the reference's noise, so
+its gate is fed through a 6 MOhm, 4 pF low-pass, which is the leaf
+``bias_filter``. Without it the ENC at tt was 10,000 electrons. The filter
+stays outside the drawn core because its resistor and capacitor would take
+about 5,000 um2, a quarter of the core, and hold no matched device. M2's
+units are 2 um wide, so that they stay saturated with the folding node at
+0.36 V at ss, 70 C and 1.08 V with low-resistance passives.
+
+After power-up, or after an overload, the input sits above its operating
+level, M1 starves and the cascode collapses, which pins the boost output at
+VDD. The NMOS XMSW, from the input to fb with its gate on the boost output,
+then conducts and ties the input to the output until the CSA runs again.
+While the CSA runs its gate sits within about 0.05 V of its source, and it
+carries nothing. The channel answers a full-scale event within 1% of its
+settled peak 440 us after a 10 us supply ramp at tt and 640 us at ss, 0 C.
 
 Loop-gain poles
 ---------------
@@ -137,10 +149,12 @@ tt, 27 C, for each candidate length, reads n, I_S per square, Cox, the
 delta-N flicker coefficient and the thermal-noise factor from the runs, and
 sweeps the gate capacitance Cg = Cox W L from zero to the detector's 50 pF in
 the weak-inversion ENC equations of "Low-power Charge Sensitive Amplifier for
-Semiconductor Scintillator" (section II.A.2), keeping I < 0.1 I_S. At 19 uA,
-50 pF and the shaper's 0.64 us it chose L = 0.5 um and Cg = 3.2 pF
-(W = 581 um, 2,490 electrons from M1 alone), which the circuit rounds to 58
-fingers of 10 um.
+Semiconductor Scintillator" (section II.A.2), keeping I < 0.1 I_S. At 25 uA,
+50 pF and a shaping time of 0.64 us it chooses L = 0.5 um and Cg = 3.6 pF
+(W = 654 um, 2,212 electrons from M1 alone). The circuit draws 76 fingers of
+10 um, on the sweep's flat optimum, because that keeps the first cut's
+current density of 32.9 nA/um, which the replicas in reset_bias and the
+shaper copy.
 
 .. image:: enc_sweep.png
 

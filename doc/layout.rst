@@ -35,7 +35,8 @@ Floorplan
 From the bottom up on the left, and the capacitor array on the right:
 
 Input row
-   M1, then Mf among its 20 copies, then the recovery switch XMSW. M1's
+   M1, then Mf among its 20 copies on one n-well, then the recovery switch
+   XMSW on the substrate beside that well, with its own substrate tie. M1's
    fingers (10 um wide, L = 0.5 um) stand in one row, or in two rows above 64
    fingers; with 76 fingers there are two rows of 38, their gate bars face
    each other under one Metal1 bar, and each row has a dummy finger at each
@@ -49,11 +50,11 @@ NMOS mirror
    (fold, vbp, boost), sources up to a VSS bus with substrate ties.
 
 Middle row
-   C_L, the cascode M3, the switch's pull-down XMSD, the boost device MB,
-   the switch's pull-up XMSU (its own n-well), C_B, the follower's NMOS XMSN,
-   its sink group, and the follower's PMOS XMSP in an n-well tied to its
-   source, ``out``. Metal4 tracks above them carry VDD, hiz, fold, boost,
-   mid, vbp and rst.
+   C_L, the cascode M3, the boost device MB in its own n-well, C_B, the
+   follower's NMOS XMSN, its sink group, and the follower's PMOS XMSP in an
+   n-well tied to its source, ``out``. Metal4 tracks above them carry VDD,
+   hiz, fold, boost, mid and vbp; the switch's gate rises to the boost
+   track.
 
 PMOS mirror
    The load units, the diode, XMPN and the follower's sink XMSPS (W = 18 um,
@@ -108,16 +109,14 @@ over no plate but their own. Dummy transistors have drain, gate and source
 on one net, and dummy capacitors both plates on one net, so LVS drops them;
 the extracted netlist keeps them.
 
-The injection unit is drawn 3.215 um square: the netlist's 3.214 um is not
-on the 5 nm grid. Its area is 0.06% larger, well within LVS's 1%. The
-netlist would match the drawing exactly with ``w=3.215u l=3.215u`` on XCI1
-to XCI7.
+The injection unit is 3.215 um square, on the 5 nm grid, in the netlist and
+the drawing alike.
 
 Size and extraction
 -------------------
 
-From ``signoff run signoff/csa_core.toml`` on the netlist of this commit
-(M1 with 76 fingers, M2 with 28 units of 2 um):
+From ``signoff run signoff/csa_core.toml`` (M1 with 76 fingers, M2 with 28
+units of 2 um):
 
 .. list-table::
    :header-rows: 1
@@ -125,13 +124,13 @@ From ``signoff run signoff/csa_core.toml`` on the netlist of this commit
    * - figure
      - value
    * - outline (csa_core.area_um2)
-     - 196.8 um by 102.3 um, 20,124 um2
+     - 194.7 um by 101.3 um, 19,717 um2
    * - capacitor array
      - 80.6 um by 85.5 um
    * - extracted devices
-     - 165 MOS (12 of them dummies), 83 MIM (32 of them dummies)
+     - 163 MOS (12 of them dummies), 83 MIM (32 of them dummies)
    * - wiring capacitance (csa_core.wiring_fF)
-     - 890 fF in 89 capacitors
+     - 872 fF in 78 capacitors
 
 Couplings to the input in the extracted netlist (``signoff extract
 signoff/csa_core.toml csa_core``): 64 fF to VDD and 14 fF to VSS, 19 fF to
@@ -185,9 +184,8 @@ signoff/csa_core.toml csa_loop --schematic`` for comparison:
 The wiring lowers the crossing by 11 to 12% and the margin by 3.6 to 4.7
 degrees; the limit is 45 degrees.
 
-The bench finds its operating point only after gmin stepping, on the
-schematic as on the extracted core, and on the extracted core it is
-fragile. In copies of the tt run made outside CI, the extracted netlist
-converged as signoff writes it, but with its devices written in eight other
-orders (nothing else changed) it failed to converge in five; the schematic
-converged in each of eight orders.
+The channel benches simulate Magic's netlist as it is extracted, one device
+for each finger. A netlist with the fingers merged back was tried and
+dropped, because the kit's model gives a merged device less gate
+capacitance than its fingers (1.28 against 1.43 pF for M1), and it read the
+no-detector margin 5.5 degrees high.
