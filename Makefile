@@ -58,6 +58,7 @@ drift: logic gds
 	signoff sim $(CONFIG) offsets --corner tt --samples 0 --at vdd=1.08,1.2,1.32 --out build/drift/vdd
 
 # each block's shortest bench at the corners between the sign-off's, outside CI
+# (JOBS=6 make crossings runs six at once; three by default)
 CROSSING_BENCHES ?= loop boost_loop shaper_loop startup offsets pulse noise power supply_step powerup
 
 .PHONY: crossings

@@ -138,22 +138,22 @@ proc loop_margin {file} {
         [measure::column $table t_re] [measure::column $table t_im]]
 }
 
-proc bench_loop {dir} {
-    lassign [loop_margin [file join $dir loop_detector.dat]] margin crossing
+# a loop measured on one channel with the detector, then without it
+proc two_loops {detector no_detector} {
+    lassign [loop_margin $detector] margin crossing
     measure::figure pm_detector_deg $margin
     measure::figure crossing_detector_mhz [expr {$crossing * 1e-6}]
-    lassign [loop_margin [file join $dir loop_no_detector.dat]] margin crossing
+    lassign [loop_margin $no_detector] margin crossing
     measure::figure pm_no_detector_deg $margin
     measure::figure crossing_no_detector_mhz [expr {$crossing * 1e-6}]
 }
 
+proc bench_loop {dir} {
+    two_loops [file join $dir loop_detector.dat] [file join $dir loop_no_detector.dat]
+}
+
 proc bench_boost_loop {dir} {
-    lassign [loop_margin [file join $dir boost_detector.dat]] margin crossing
-    measure::figure pm_detector_deg $margin
-    measure::figure crossing_detector_mhz [expr {$crossing * 1e-6}]
-    lassign [loop_margin [file join $dir boost_no_detector.dat]] margin crossing
-    measure::figure pm_no_detector_deg $margin
-    measure::figure crossing_no_detector_mhz [expr {$crossing * 1e-6}]
+    two_loops [file join $dir boost_detector.dat] [file join $dir boost_no_detector.dat]
 }
 
 # the core alone drawn, no detector
