@@ -45,7 +45,7 @@ Rinp ramp inp2 10k
 * fall back on a 1.5 ms power-up when Newton and its stepping fail, as they do in a few
 * percent of runs on the extracted core, because the reset's picoampere currents leave
 * the operating point ill-conditioned. The channel settles within 1 ms of power-up.
-optran 1 1 1 200n 1.5m 0
+optran 1 1 1 50n 1.5m 0
 * read the idle channel
 save shaped in xch.xshaper.vg xch.xreset.in_copy vddd
 tran 50n 5u 0 100n

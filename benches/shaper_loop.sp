@@ -39,7 +39,7 @@ Xbb inj_big 0 VTST 0 sg13g2_buf_1
 * fall back on a 1.5 ms power-up when Newton and its stepping fail, as they do in a few
 * percent of runs on the extracted core, because the reset's picoampere currents leave
 * the operating point ill-conditioned. The channel settles within 1 ms of power-up.
-optran 1 1 1 100n 1.5m 0
+optran 1 1 1 50n 1.5m 0
 * Tian: a voltage injection, then a current injection, at the same break
 alter Vprobe ac = 1
 ac dec 40 10 1g

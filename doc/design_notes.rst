@@ -138,16 +138,27 @@ Operating point on the extracted core
    volt, 0.9 pA beside the input's 10 pA of leakage; at 1e14 the op failed
    in 7 of 12 orders). A few percent of the runs still fail, so every deck
    that needs an operating point falls back on a transient of 1.5 ms from
-   power-up (``optran 1 1 1 200n 1.5m 0``, 100 ns steps in the small-signal
-   decks, where 200 ns stopped at the reference in two runs). Taking every
-   operating point from the power-up directly (``optran 0 0 0``) failed at
-   most corners. The figures script refuses
-   ngspice's own 10 us fallback, which left the channel unsettled (a peak of
-   878 mV). The fallback agrees with Newton within 0.06% on the peak and
-   0.13 degree on the loop margin. With a supply ramp in the fallback the
-   margins depended on its step (98 and 113 degrees at ff, 0 C), so none is
-   used. The self-test starts from power-up, because d_cosim cannot survive
-   a fallback transient.
+   power-up (``optran 1 1 1 50n 1.5m 0``). Taking every operating point from
+   the power-up directly (``optran 0 0 0``) failed at most corners. The
+   figures script refuses ngspice's own 10 us fallback, which left the
+   channel unsettled (a peak of 878 mV). The fallback agrees with Newton
+   within 0.06% on the peak and 0.13 degree on the loop margin. With a
+   supply ramp in the fallback the margins depended on its step (98 and
+   113 degrees at ff, 0 C), so none is used. The self-test starts from
+   power-up, because d_cosim cannot survive a fallback transient.
+
+Fallback step
+   The fallback first took 200 ns steps (100 ns in the small-signal decks).
+   Four runs outside the sign-off corners then failed: the offsets bench at
+   tt, 0 C (``make drift``) and the offsets, power and noise benches at ss
+   with wcs passives, 1.32 V, 0 C (``make crossings``). In each, Newton and
+   its stepping failed and the fallback's first step ended with NaN on every
+   node ("timestep too small; initial timepoint"), so no figure came out.
+   The same decks with a first step of 50 ns finished all four, and so did
+   the offsets deck at tt, 0 C with the fallback alone and 20 ns. Fix: every
+   deck's fallback starts with 50 ns. These fallback runs took 390 to
+   500 s with six other runs on the machine, against well under a minute
+   for a run where Newton converges, which is why Newton still goes first.
 
 Recovery switch and the operating point
    The recovery switch of three devices (a pull-up, a detector on the boost
