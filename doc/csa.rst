@@ -45,9 +45,11 @@ Loop-gain poles
 ---------------
 
 The loop is broken between ``out`` and ``fb`` (the far end of Cf and Mf) by a
-Tian probe in ``benches/loop.sp``. The table gives the poles at tt, from the
-operating point of a copy of the pulse deck read outside CI (gm from the
-device models, capacitances estimated from the layout-free schematic).
+Tian probe in ``benches/loop.sp``. The table gives the poles of the first
+cut (M1 at 19 uA) at tt, from the operating point of a copy of its pulse deck
+read outside CI (gm from the device models, capacitances estimated from the
+layout-free schematic). They were not read again for the 25 uA input device;
+the loop bench's crossings below are the current circuit's.
 
 .. list-table::
    :header-rows: 1
@@ -83,15 +85,15 @@ device models, capacitances estimated from the layout-free schematic).
    * - ``vcasc`` (boost loop)
      - gm(MB) = 6.4 uS
      - 0.5 pF (XCB)
-     - boost crossing near 2 to 4 MHz
+     - boost crossing near 2 to 4 MHz (estimate)
 
 With no detector the loop crosses at f_u = gm1 Cf / (2 pi C_hiz (C0 + Cf)).
 The first non-dominant poles at 27 and 48 MHz cost about 35 degrees at 11 MHz,
 so a crossing near 11 MHz leaves about 55 degrees before the boost doublet's
 lead is counted. The compensation C_L = 0.3 pF (cap_cmim to VDD) sets that
 crossing. A larger C_L buys margin with no detector but slows the rise with
-the detector by the same factor, and the peaking time at tt is already
-1.06 us.
+the detector by the same factor, and the peaking time at tt was already
+1.06 us on the first cut (1.006 us now, extracted core, CI run).
 
 With 50 pF at the input the crossing falls by (C_det + C0) / C0, about 18, so
 the CSA rises with a time constant near 250 ns (537 ns from 10% to 90% at tt,
@@ -101,7 +103,8 @@ and the margin is close to 90 degrees.
 Crossings and margins from the loop bench
 -----------------------------------------
 
-From ``signoff run signoff/maaqfe.toml`` (the CI run), schematic, each corner:
+From ``signoff run signoff/maaqfe.toml`` in the CI run of commit 6a11715,
+the whole channel with the CSA core extracted, each corner:
 
 .. list-table::
    :header-rows: 1
@@ -112,32 +115,37 @@ From ``signoff run signoff/maaqfe.toml`` (the CI run), schematic, each corner:
      - crossing, no detector (MHz)
      - margin, no detector (deg)
    * - tt
-     - 0.63
-     - 97.6
-     - 11.7
-     - 64.2
+     - 0.73
+     - 97.1
+     - 10.0
+     - 63.8
    * - ss, 0 C
-     - 0.59
-     - 96.2
-     - 11.1
-     - 62.1
-   * - ss, 70 C
-     - 0.55
-     - 96.7
-     - 10.5
-     - 62.7
-   * - ff, 0 C
      - 0.69
-     - 99.1
-     - 12.5
-     - 66.0
+     - 95.7
+     - 9.5
+     - 61.3
+   * - ss, 70 C
+     - 0.64
+     - 96.4
+     - 9.0
+     - 62.1
+   * - ff, 0 C
+     - 0.80
+     - 98.3
+     - 10.7
+     - 66.2
    * - ff, 70 C
-     - 0.59
-     - 104.8
-     - 11.5
-     - 66.5
+     - 0.69
+     - 103.2
+     - 9.7
+     - 67.0
 
-The bench's margins with no detector are 7 to 12 degrees above the pole
+The boost loop, probed between the ports ``boost`` and ``casc`` by
+``benches/boost_loop.sp``, crosses at 1.09 to 1.54 MHz with 89.2 to 89.6
+degrees with the detector and at 1.18 to 1.62 MHz with 86.1 to 86.7 degrees
+without it (the same CI run, extracted core), below the estimate above.
+
+The bench's margins with no detector are 6 to 12 degrees above the pole
 estimate, which leaves out the phase lead of the boost loop's doublet. The
 limits are 60 degrees with the detector and 45 without it.
 

@@ -79,10 +79,9 @@ row says otherwise.
 Review of the first cut and of the drawn core
 ---------------------------------------------
 
-The measured first cut, and the plan for its drawn core, were read again by
-a reader who had no part in them, with short runs of the CI decks. Cases 7
-to 11 come from that reading of the first cut, cases 12 to 16 from the plan
-for the drawn core. Figures are from the CI run on the extracted core (the
+The review of the measured first cut, made with short runs of its CI decks,
+gave cases 7 to 11; the review of the plan for its drawn core gave cases 12
+to 16. Figures are from the CI run on the extracted core (the
 other leaves schematic) unless the row says otherwise.
 
 .. list-table::
@@ -101,14 +100,14 @@ other leaves schematic) unless the row says otherwise.
      - a good channel fails its production test
      - XMSW, an NMOS from the input to fb with its gate on the boost output,
        conducts only while the cascode has collapsed. The tester waits 2 ms.
-     - powerup: POWERUP_FIG; row powerup_time (at most 2 ms)
+     - powerup: 440 us at tt and 640 us at ss (extracted core, CI run); row powerup_time (at most 2 ms)
    * - 8
      - The regulated cascode's boost is a feedback amplifier with no
        stability check.
      - a possible oscillation inside the CSA
      - The boost output and M3's gate are ports of csa_core, tied in the
        channel, and the boost_loop bench probes between them.
-     - boost_loop: BOOST_FIG; rows boost_phase_margin_detector and
+     - boost_loop: 86.1 to 89.6 degrees over the five corners (extracted core, CI run); rows boost_phase_margin_detector and
        boost_phase_margin_no_detector (at least 45 degrees)
    * - 9
      - The discriminator's hysteresis fell to 2.2 mV at ff, 70 C with a
@@ -116,7 +115,7 @@ other leaves schematic) unless the row says otherwise.
      - chatter on slow crossings
      - The offsets bench sweeps a discriminator at the baseline plus 20,000
        electrons at every corner.
-     - offsets: HYST_FIG; row disc_hysteresis_in_use (2.5 to 10 mV)
+     - offsets: 5.3 mV at tt, 3.8 mV at ff, 70 C to 5.6 mV at ss, 0 C (extracted core, CI run); row disc_hysteresis_in_use (2.5 to 10 mV)
    * - 10
      - The beta multiplier starts by itself, so a start-up device with its
        drain on the wrong node changes nothing and the planned start-up
@@ -125,14 +124,14 @@ other leaves schematic) unless the row says otherwise.
      - A band on the reference current after both ramps, at every corner.
        The fault to plant is the kick's gate on arm instead of sense, which
        raises the current to 2.4 uA.
-     - startup: REF_FIG; rows reference_current_low and
+     - startup: 1.00 uA at tt, 0.82 uA at ss, 0 C to 1.29 uA at ff, 70 C (extracted core, CI run); rows reference_current_low and
        reference_current_high (0.78 to 1.35 uA). The fault is listed in
        signoff/pending.
    * - 11
      - ENC 2,280 electrons at tt against the 2,000 goal.
      - stretch goal missed
      - One attempt: M1 at 25 uA.
-     - noise: ENC_FIG. Still missed; the attempt is counted in the design
+     - noise: 2,047 electrons at tt (extracted core, CI run), 2.3% over the goal. Still missed; the attempt is counted in the design
        notes.
    * - 12
      - The boost loop lies inside the drawn core, where no probe can be put.
@@ -163,5 +162,5 @@ other leaves schematic) unless the row says otherwise.
        benches, and CI would pass 30 minutes.
      - CI time
      - Budget CI from measured run times; merge fingers only if needed.
-     - CI_FIG. A merged netlist was tried and dropped, because the kit's
+     - The whole CI run took 1,033 s (17.2 minutes) on 8 cores on a clean clone, with one device for each finger. A merged netlist was tried and dropped, because the kit's
        model gives a merged device less gate capacitance (design notes).

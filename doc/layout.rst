@@ -144,8 +144,9 @@ CSA loop on the extracted core
 ------------------------------
 
 The row ``csa_loop_no_detector_extracted`` of ``signoff run
-signoff/csa_core.toml``, with the schematic's margins from ``signoff sim
-signoff/csa_core.toml csa_loop --schematic`` for comparison:
+signoff/csa_core.toml`` in the CI run of commit 6a11715, with the
+schematic's margins from ``signoff sim signoff/csa_core.toml csa_loop
+--schematic`` on commit ef2930d (the same circuit) for comparison:
 
 .. list-table::
    :header-rows: 1
@@ -157,31 +158,31 @@ signoff/csa_core.toml csa_loop --schematic`` for comparison:
      - margin, schematic (deg)
    * - tt
      - 10.0
-     - 64.0
-     - 11.3
-     - 68.4
+     - 63.8
+     - 11.2
+     - 67.8
    * - ss, 0 C
      - 9.5
-     - 61.5
-     - 10.8
-     - 66.3
+     - 61.3
+     - 10.7
+     - 65.6
    * - ss, 70 C
-     - 9.1
-     - 62.4
-     - 10.3
-     - 66.8
+     - 9.0
+     - 62.1
+     - 10.2
+     - 66.2
    * - ff, 0 C
      - 10.7
      - 66.2
-     - 12.0
-     - 70.3
+     - 11.9
+     - 69.7
    * - ff, 70 C
-     - 9.8
-     - 66.9
-     - 11.0
-     - 70.5
+     - 9.7
+     - 67.0
+     - 10.9
+     - 70.0
 
-The wiring lowers the crossing by 11 to 12% and the margin by 3.6 to 4.7
+The wiring lowers the crossing by 10 to 11% and the margin by 3.0 to 4.3
 degrees; the limit is 45 degrees.
 
 The channel benches simulate Magic's netlist as it is extracted, one device

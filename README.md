@@ -21,66 +21,119 @@ channel without a detector.
  bias_ref (beta multiplier with start-up) ── 1 uA to each block; reset_bias ── vgf to Mf and Mpz
 ```
 
-Each block is one subcircuit in `circuits/`: `csa_core`, `shaper`, `disc`,
-`inject`, `bias_ref` and `reset_bias`. `circuits/maaqfe_channel.spice` wires
-them. Every MOS gives its finger count, so the kit's model computes its
-junction areas and perimeters, and long nets carry estimated wire loads. The
-sequencer is `rtl/selftest_seq.sv`. The CSA's design and loop
-analysis are in `doc/csa.rst`, the review of the plan in
-`doc/design_review.rst`, and the failures met on the way in
+Each block is one subcircuit in `circuits/`: `csa_core`, `bias_filter`,
+`shaper`, `disc`, `inject`, `bias_ref` and `reset_bias`.
+`circuits/maaqfe_channel.spice` wires them. Every MOS gives its finger count,
+so the kit's model computes its junction areas and perimeters. The CSA core is
+drawn (`layout/csa_core.py`, KLayout Python on the kit's PCells) and every
+channel bench simulates Magic's extraction of it; the other leaves are
+schematics whose long nets carry estimated wire loads. The sequencer is
+`rtl/selftest_seq.sv`. The CSA's design and loop analysis are in
+`doc/csa.rst`, the layout in `doc/layout.rst`, the review of the plan and of
+each stage in `doc/design_review.rst`, and the failures met on the way in
 `doc/design_notes.rst`.
 
 ## Results
 
-All figures are from the schematic (transistors, the kit's MIM and poly
-resistors, estimated wire loads), made by `signoff run signoff/maaqfe.toml`
-(the CI run, `make test`) at the five corners: tt (1.2 V, 27 C), ss at 0 C
-and 70 C (1.08 V), ff at 0 C and 70 C (1.32 V). The mismatch rows use 20
-fixed-seed samples of the pulse bench and 10 of the self-test at tt. Nothing
-is drawn or extracted yet, and no figure is trimmed.
+Every figure below comes from the CI run (`make test`, which runs
+`signoff run signoff/csa_core.toml` and then `signoff run signoff/maaqfe.toml`)
+on a clean clone of commit 6a11715, at the five corners: tt (1.2 V,
+27 C), ss at 0 C and 70 C (1.08 V), ff at 0 C and 70 C (1.32 V). "Extracted"
+means the whole channel with the CSA core as Magic extracts it from the drawn
+layout (capacitance only, one device for each finger) and the other leaves as
+schematics. No figure is trimmed.
 
-| figure | bench | tt | worst corner | limit |
+| figure | bench | netlist | tt | worst corner | limit |
+|---|---|---|---|---|---|
+| shaped peak, 90,000 e- | pulse | extracted | 301 mV | | 285 to 315 mV at tt |
+| peaking time | pulse | extracted | 1.006 us | | 0.9 to 1.1 us at tt |
+| charge gain | pulse | extracted | 20.9 mV/fC | 19.3 (ss, 70 C), 22.0 (ff, 0 C) | 16.64 to 24.97 mV/fC |
+| baseline 10 us after 90,000 e- | pulse | extracted | 0.13% FS | 0.43% (ss, 0 C) | at most 1% |
+| undershoot | pulse | extracted | 0 | 0 | at most 2% |
+| nonlinearity, 3,000 to 90,000 e- | linearity | extracted | 0.10% FS | 0.23% (ff, 0 C) | at most 3% (stretch 1%) |
+| ENC, 50 pF, estimated from .noise | noise | extracted | 2,047 e- | 2,432 e- (ff, 70 C) | at most 3,000 (stretch 2,000 at tt, missed) |
+| CSA phase margin, 50 pF | loop | extracted | 97.1 deg | 95.7 (ss, 0 C) | at least 60 |
+| CSA phase margin, no detector | loop | extracted | 63.8 deg | 61.3 (ss, 0 C) | at least 45 |
+| CSA phase margin, no detector, core alone | csa_loop (csa_core.toml) | extracted | 63.8 deg | 61.3 (ss, 0 C) | at least 45 |
+| boost loop phase margin, 50 pF | boost_loop | extracted | 89.3 deg | 89.2 (ss, 0 C) | at least 45 (own row) |
+| boost loop phase margin, no detector | boost_loop | extracted | 86.4 deg | 86.1 (ff, 70 C) | at least 45 (own row) |
+| shaper phase margin | shaper_loop | extracted | 103.7 deg | 101.9 (ss, 0 C) | at least 60 |
+| reference current after both ramps | startup | extracted | 1.00 uA | 0.82 (ss, 0 C), 1.29 (ff, 70 C) | at least 0.25; 0.78 to 1.35 uA (own rows) |
+| supply power, logic idle | power | extracted | 75.3 uW | | at most 100 uW at tt |
+| self-test, no detector | selftest | extracted | 10 of 10 counted, 0 of 10 | the same at every corner | 10 and 0 |
+| power-up to within 1% of the settled peak | powerup | extracted | 440 us | 640 us (ss) | at most 2 ms (own row) |
+| false hits on a 10 mV supply step | supply_step | extracted | 0 | 0 | 0 (own row) |
+| recovery after a 10 mV supply step | supply_step | extracted | 4.3 us | 6.2 us (ss, 0 C) | at most 10 us (own row) |
+| discriminator hysteresis at the threshold in use | offsets | extracted | 5.3 mV | 3.8 mV (ff, 70 C) | 2.5 to 10 mV (own row) |
+| CSA core area | drc, lvs (csa_core.toml) | layout | 19,717 um2 (194.7 by 101.3 um) | | |
+| CSA core wiring capacitance | pex (csa_core.toml) | layout | 872 fF | | |
+
+The threshold in use is the shaped baseline plus 20,000 electrons (66.7 mV
+at 300 mV for 90,000). The rows marked "own" are the project's: the
+derivation of each limit stands beside it in `signoff/maaqfe.toml`.
+
+Mismatch, 20 fixed-seed samples at tt on the extracted channel (offsets and
+pulse benches; the self-test ran 10 samples and counted 10 and 0 in each):
+
+| figure | least | greatest | sigma | limit |
 |---|---|---|---|---|
-| shaped peak, 90,000 e- | pulse | 297 mV | | 285 to 315 mV at tt |
-| peaking time | pulse | 1.06 us | | 0.9 to 1.1 us at tt |
-| charge gain | pulse | 20.6 mV/fC | 19.0 (ss, 70 C), 21.5 (ff, 0 C) | 16.64 to 24.97 mV/fC |
-| baseline 10 us after 90,000 e- | pulse | 0.17% FS | 0.60% (ss, 0 C); 0.43% in 20 mismatch samples | at most 1% |
-| undershoot | pulse | 0 | 0; 0.16% in 20 mismatch samples | at most 2% |
-| nonlinearity, 3,000 to 90,000 e- | linearity | 0.03% FS | 0.26% (ss, 0 C) | at most 3% (stretch 1%) |
-| ENC, 50 pF, estimated from .noise | noise | 2,280 e- | 2,690 e- (ff, 70 C) | at most 3,000 (stretch 2,000 at tt) |
-| CSA phase margin, 50 pF | loop | 97.6 deg | 96.2 (ss, 0 C) | at least 60 |
-| CSA phase margin, no detector | loop | 64.2 deg | 62.1 (ss, 0 C) | at least 45 |
-| shaper phase margin | shaper_loop | 100 deg | 98 (ss, 0 C) | at least 60 |
-| reference current after power-up | startup | 1.00 uA | 0.82 uA (ss, 0 C) | at least 0.25 uA |
-| supply power, logic idle | power | 67.8 uW | | at most 100 uW at tt |
-| self-test, no detector | selftest | 10 of 10 counted, 0 of 10 | the same at every corner and in 10 mismatch samples | 10 and 0 |
-| false hits on a 10 mV supply step | supply_step | 0 | 0 | 0 (the project's own row) |
-| recovery after a 10 mV supply step | supply_step | 3.1 us | 5.3 us (ss, 70 C) | at most 10 us (the project's own row) |
+| CSA input level | 0.898 V | 0.900 V | 0.5 mV | 0.875 to 0.924 V |
+| input minus reset_bias's replica | -3.0 mV | 3.4 mV | 1.5 mV | within 24.6 mV (n UT ln 2 halves or doubles I0) |
+| input minus the shaper's virtual ground (Mpz bias) | 0.0 mV | 1.4 mV | 0.4 mV | within 18 mV (UT ln 2) |
+| discriminator input offset at the threshold in use | -0.56 mV | 1.22 mV | 0.5 mV | within 6.67 mV (2,000 electrons) |
+| discriminator hysteresis at the threshold in use | 4.2 mV | 6.9 mV | 0.7 mV | 2.5 to 10 mV |
+| shaped baseline | 0.410 V | 0.434 V | 6.5 mV | 0.1 to 0.583 V |
+| baseline 10 us after 90,000 e- | 0.04% FS | 0.38% FS | | at most 1% |
+| undershoot | 0 | 0.25% FS | | at most 2% |
 
-The ENC stretch goal of 2,000 electrons at tt is not met. The Verilog-A
-model, the logic bench and flow, the drawn CSA core and the planted faults are
-not built yet; `signoff/pending` lists them.
+The shaped baseline follows the supply and the temperature, so a threshold
+that the tester sets drifts with it. At tt (`make drift`, extracted, outside
+CI) the baseline reads 0.391, 0.425 and 0.482 V at 0, 27 and 70 C, that is
+1.30 mV/K, and 0.322, 0.425 and 0.530 V at 1.08, 1.2 and 1.32 V, that is
+0.87 V/V (870 mV/V). A 10 K change moves it 13 mV, about 3,900 electrons or
+a fifth of the 20,000-electron threshold, so the tester sets the threshold
+from the baseline measured at the temperature and supply of use.
+
+The ENC stretch goal of 2,000 electrons at tt is missed by 2.3%; the attempt
+on it is counted in `doc/design_notes.rst`. The Verilog-A model, the logic
+bench and flow, the datasheet and three of the planted faults are not built
+yet; `signoff/pending` lists them, and CI prints that list.
+
+The whole CI run took 1,033 s (17.2 minutes) on 8 cores, of which the
+channel's sign-off is 891 s; it aims at 30 minutes.
 
 ## Use
 
 ```
 make pulse     # the whole channel at typical on one 90,000-electron event: peak, peaking time, hit
-make test      # unit tests, the logic build and the whole sign-off run
+make test      # unit tests, the logic build, the layout and both sign-off runs (CI)
 ```
 
 `make bench BENCH=noise CORNER=ff_hot` runs one bench at one corner, and
-`make enc` redraws the input-device sweep in `doc/enc_sweep.png`.
+`make corners BENCH=loop` one bench at every corner. Outside CI:
+
+```
+make gds         # build/gds/csa_core.gds from layout/csa_core.py (every bench target makes it first)
+make layout_png  # redraws doc/layout.png from that GDS
+make enc         # redraws the input-device sweep in doc/enc_sweep.png
+make drift       # the shaped baseline at 0, 27 and 70 C and at 1.08, 1.2 and 1.32 V, tt
+make crossings   # each block's shortest bench at the corners between the sign-off's (JOBS=6 for six at once)
+```
 
 The detector's bias return must be decoupled to VDD, not to ground: the CSA
 input sits one V_SG below VDD, so a pixel held to ground turns every supply
 step into charge (64 uV is a 20,000-electron event). Every bench connects its
-50 pF that way.
+50 pF that way. After power-up the tester waits 2 ms before it measures the
+baseline or starts the self-test: the CSA answers within 1% of its settled
+peak 440 us after a 10 us ramp at tt and 640 us at ss.
 
 ## Requirements
 
 The project needs ngspice 45 with the XSPICE code models and its Icarus
 bridge (`ivlng.so`), Icarus Verilog, Tcl 8.6, GNU make, the IHP SG13G2 kit
-under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges every row of
+under `$PDK_ROOT`, Magic, netgen and KLayout with its Python module (in
+`$PYTHON_EXE`, by default `/opt/eda/bin/python3`) for the layout and its
+extraction, and `signoff`, the sign-off tool that judges every row of
 the specification (`signoff help`). Its last line is the verdict, and only
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the
 pending list. gnuplot is needed only for `make enc`. `.ci/run` checks these
