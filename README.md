@@ -37,8 +37,8 @@ each stage in `doc/design_review.rst`, and the failures met on the way in
 
 Every figure below comes from the CI run (`make test`, which runs
 `signoff run signoff/csa_core.toml` and then `signoff run signoff/maaqfe.toml`)
-on a clean clone of commit 6a11715, at the five corners: tt (1.2 V,
-27 C), ss at 0 C and 70 C (1.08 V), ff at 0 C and 70 C (1.32 V). "Extracted"
+on clean clones of commits 6a11715 and 80040f8, which gave the same value
+for every row, at the five corners: tt (1.2 V, 27 C), ss at 0 C and 70 C (1.08 V), ff at 0 C and 70 C (1.32 V). "Extracted"
 means the whole channel with the CSA core as Magic extracts it from the drawn
 layout (capacitance only, one device for each finger) and the other leaves as
 schematics. No figure is trimmed.
@@ -99,8 +99,9 @@ on it is counted in `doc/design_notes.rst`. The Verilog-A model, the logic
 bench and flow, the datasheet and three of the planted faults are not built
 yet; `signoff/pending` lists them, and CI prints that list.
 
-The whole CI run took 1,033 s (17.2 minutes) on 8 cores, of which the
-channel's sign-off is 891 s; it aims at 30 minutes.
+The whole CI run took 984 s (16.4 minutes) on 8 cores for commit 80040f8,
+968 s of it in the channel's spec check, and 1,033 s for commit 6a11715; it
+aims at 30 minutes.
 
 ## Use
 
