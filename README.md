@@ -39,9 +39,10 @@ Every figure below comes from the CI run (`make test`, which runs
 `signoff run signoff/csa_core.toml` and then `signoff run signoff/maaqfe.toml`)
 on clean clones of commits 6a11715 and 80040f8, which gave the same value
 for every row, at the five corners: tt (1.2 V, 27 C), ss at 0 C and 70 C
-(1.08 V), ff at 0 C and 70 C (1.32 V). "Extracted" means the whole channel with the CSA core as Magic extracts it from the drawn
-layout (capacitance only, one device for each finger) and the other leaves as
-schematics. No figure is trimmed.
+(1.08 V), ff at 0 C and 70 C (1.32 V). "Extracted" means the whole channel
+with the CSA core as Magic extracts it from the drawn layout (capacitance
+only, one device for each finger) and the other leaves as schematics. No
+figure is trimmed.
 
 | figure | bench | netlist | tt | worst corner | limit |
 |---|---|---|---|---|---|
