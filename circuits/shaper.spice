@@ -8,7 +8,10 @@
 * local bias from one NMOS unit
 XMNB ib ib VSS VSS sg13_lv_nmos w=1u l=16u ng=1
 
-* series R1, 105 squares, tau = R1 Cpz near 0.68 us; it also keeps Cpz off the CSA follower
+* series R1, 105 squares: 148 kOhm at tt (the kit's rhigh reads 1.42 kOhm a square at
+* w=2u), so R1 Cpz = 148k x 4.0 pF = 0.59 us; it also keeps Cpz off the CSA follower.
+* With R2 it puts the peaking time at 1.006 us at tt with the CSA's rise on the extracted
+* core; longer taus lower the ENC but leave less margin on the peaking and baseline rows.
 * The kit's rhigh model saturates its current near 1 mV/um of length. At w=0.5u (49 um)
 * a full-scale pulse's 0.45 uA reached that and cost 5% of the peak at ss, 0 C, so R1
 * is 2 um wide.
@@ -21,7 +24,8 @@ XMSH ga vg VDD VDD sg13_lv_pmos w=150u l=0.5u ng=15
 * sink, 5 units of 1 uA; long L for output resistance
 XMSK ga ib VSS VSS sg13_lv_nmos w=5u l=16u ng=5
 
-* feedback, R2 of 1,855 squares and C2, tau = R2 C2 near 0.68 us
+* feedback, R2 of 1,855 squares: 2.74 MOhm at tt (1.48 kOhm a square at w=1u), and
+* C2 = 3 x 75.3 fF, so R2 C2 = 0.62 us
 * C2 = 3 units of 75 fF sets 300 mV for 90,000 e- with N = 20, after the CSA's
 * charge loss, the follower's gain (near 0.85 with its body effect) and the
 * ballistic deficit of the CSA rise

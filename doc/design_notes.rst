@@ -206,10 +206,22 @@ Shaping time on the extracted core
    0.64 us: 0.60% and 1.034 us on the extracted core. Those figures were
    read with the shaper's resistors at their first, short sizes, which the
    kit's model drives into its saturating range (see "Operating point on
-   the extracted core"). Once R1 and R2 were long enough to stay linear, the
-   time constant was set near 0.68 us (R1 of 105 squares, R2 of 1,855), and
-   the CI run on the extracted core reads 0.43% at ss, 0 C and 1.006 us at
-   tt.
+   the extracted core"). Once R1 and R2 were long enough to stay linear
+   (R1 of 105 squares at w=2u, R2 of 1,855 at w=1u), the CI run on the
+   extracted core reads 0.43% at ss, 0 C and 1.006 us at tt.
+
+Shaper time constants miscounted
+   The wider resistors kept the first cut's count of squares, and their
+   comments and these notes gave the time constants as 0.64 and then
+   0.68 us. The kit's rhigh reads 1.42 kOhm a square at w=2u and 1.48 kOhm
+   at w=1u (an ``op`` of each resistor alone at tt, 27 C, outside CI),
+   against 1.62 kOhm at the first cut's w=0.5u, so R1 is 148 kOhm and R2 2.74 MOhm,
+   and the time constants are R1 Cpz = 0.59 us and R2 C2 = 0.62 us. The
+   rows that they set were measured on the circuit as it is and are met
+   (peaking time 1.006 us at tt, baseline 0.43% at ss, 0 C), so the sizes
+   stay; the comments now give the measured resistances. The shorter
+   shaping time explains part of the ENC's rise from 2,018 to 2,047
+   electrons between the two CI runs of the attempt below.
 
 Corner crossings
 ----------------
@@ -345,13 +357,22 @@ ENC at typical, stretch goal of 2,000 electrons (the first cut gave 2,280):
    core the longer tau left too little margin on the baseline and peaking
    rows (see above) and went back to 0.64 us, which gave 2,018 electrons at
    tt on the extracted core (CI), 0.9% over the goal. With the shaper's
-   resistors at linear sizes and tau near 0.68 us the CI run on the
-   extracted core reads 2,047 electrons at tt, 2.3% over the goal (commit
-   6a11715). The power is 75 uW.
+   resistors at linear sizes (time constants 0.59 and 0.62 us, see
+   "Shaper time constants miscounted") the CI run on the extracted core
+   reads 2,047 electrons at tt, 2.3% over the goal (commit 6a11715). The
+   power is 75 uW.
    The channel's noise bench puts its minimum at 110 to 160 fingers (1,980
    electrons on the schematic with tau at 0.69 us), where M1's current
    density falls by a third and the replicas would need new sizes; the
    sweep's equations put it at 654 um for 0.64 us.
+2. Both shaper time constants lengthened by 10.8% to 0.66 us (R1 at
+   232.8 um, R2 at 1,976.8 um), on the extracted core with ``signoff sim``
+   at single corners: 2,002 electrons at tt, still 0.08% over the goal,
+   with the peaking time at 1.069 us at tt (limit 1.1 us) and the baseline
+   10 us after a full-scale event at 0.70% at ss, 0 C (limit 1%, 0.43%
+   before); the shaped baseline at ss, 0 C fell to 0.18 V. The attempt
+   spent most of the margin of two binding rows and did not reach the
+   goal, so the sizes went back.
 
 Budgets against the first cut
 -----------------------------

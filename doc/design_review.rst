@@ -1,9 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by readers who had only
-the specification and the plan, and a second reading of the plan added one
-more case. Each finding below names its failing case, the fix that the design
+The channel's plan was reviewed against the specification before any
+circuit was designed, and a second review of the plan added one more case. Each finding below names its failing case, the fix that the design
 carries, and the run that shows it closed. Figures are from the schematic, in
 the CI run ``signoff run signoff/maaqfe.toml`` at the five corners, unless the
 row says otherwise.
@@ -130,8 +129,10 @@ other leaves schematic) unless the row says otherwise.
    * - 11
      - ENC 2,280 electrons at tt against the 2,000 goal.
      - stretch goal missed
-     - One attempt: M1 at 25 uA.
-     - noise: 2,047 electrons at tt (extracted core, CI run), 2.3% over the goal. Still missed; the attempt is counted in the design
+     - Two attempts: M1 at 25 uA (kept), and shaping time constants of
+       0.66 us (2,002 electrons, not kept).
+     - noise: 2,047 electrons at tt (extracted core, CI run), 2.3% over the
+       goal. Still missed; the attempts are counted in the design
        notes.
    * - 12
      - The boost loop lies inside the drawn core, where no probe can be put.

@@ -13,12 +13,17 @@ set electron 1.602177e-19
 # from a transient from power-up instead. That is an operating point only when the deck
 # made the transient long enough for the channel to settle (its optran line, 1 ms or
 # more); ngspice's own 10 us leaves the reset far from its state.
-proc optran_time {dir} {
-    set deck [file join $dir run.sp]
-    if {![file readable $deck]} { error "the deck $deck is missing" }
-    set handle [open $deck]
+# a file of the run as text; what is missing is an error
+proc run_text {file what} {
+    if {![file readable $file]} { error "the $what $file is missing" }
+    set handle [open $file]
     set text [read $handle]
     close $handle
+    return $text
+}
+
+proc optran_time {dir} {
+    set text [run_text [file join $dir run.sp] deck]
     if {![regexp -line -nocase {^\s*optran\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)} $text -> stop]} {
         return 10e-6
     }
@@ -26,11 +31,7 @@ proc optran_time {dir} {
 }
 
 proc check_log {dir} {
-    set log [file join $dir run.log]
-    if {![file readable $log]} { error "the ngspice log $log is missing" }
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
+    set text [run_text [file join $dir run.log] "ngspice log"]
     foreach pattern {{Transient op failed} {timestep too small}} {
         if {[string first $pattern $text] >= 0} {
             error "the operating point did not converge ('$pattern' in run.log)"

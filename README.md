@@ -28,10 +28,12 @@ so the kit's model computes its junction areas and perimeters. The CSA core is
 drawn (`layout/csa_core.py`, KLayout Python on the kit's PCells) and every
 channel bench simulates Magic's extraction of it; the other leaves are
 schematics whose long nets carry estimated wire loads. The sequencer is
-`rtl/selftest_seq.sv`. The CSA's design and loop analysis are in
-`doc/csa.rst`, the layout in `doc/layout.rst`, the review of the plan and of
-each stage in `doc/design_review.rst`, and the failures met on the way in
-`doc/design_notes.rst`.
+`rtl/selftest_seq.sv`. The CSA's design and loop analysis are in "The
+charge-sensitive amplifier" (`doc/csa.rst`), the floorplan, matching and
+area in "The CSA core's layout" (`doc/layout.rst`), each case that a design
+review found, with its fix and the run that shows it closed, in "Design
+review" (`doc/design_review.rst`), and each failure met on the way, with its
+cause and fix, in "Design notes" (`doc/design_notes.rst`).
 
 ## Results
 
@@ -95,8 +97,10 @@ CI) the baseline reads 0.391, 0.425 and 0.482 V at 0, 27 and 70 C, that is
 a fifth of the 20,000-electron threshold, so the tester sets the threshold
 from the baseline measured at the temperature and supply of use.
 
-The ENC stretch goal of 2,000 electrons at tt is missed by 2.3%; the attempt
-on it is counted in `doc/design_notes.rst`. The Verilog-A model, the logic
+The ENC stretch goal of 2,000 electrons at tt is missed by 2.3%. Two attempts
+are counted in "Design notes": M1 at 25 uA, and longer shaping time constants,
+which reached 2,002 electrons but spent most of the margin of the peaking-time
+and baseline rows and were not kept. The Verilog-A model, the logic
 bench and flow, the datasheet and three of the planted faults are not built
 yet; `signoff/pending` lists them, and CI prints that list.
 
