@@ -5,9 +5,9 @@ CORNER ?= tt
 BENCH ?= pulse
 VVP := build/logic/selftest_cosim.vvp
 
-.PHONY: all logic pulse bench corners test unit signoff pending enc plots drift gds layout_png clean
+.PHONY: all logic model pulse bench corners test unit signoff pending enc plots drift gds layout_png flow records clean
 
-all: logic gds
+all: logic model gds
 
 # self-test sequencer for the whole-channel bench (Icarus through ngspice's d_cosim)
 logic: $(VVP)
@@ -15,6 +15,13 @@ logic: $(VVP)
 $(VVP): rtl/selftest_seq.sv benches/selftest_cosim.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s selftest_cosim -o $@ benches/selftest_cosim.sv rtl/selftest_seq.sv
+
+# the channel's Verilog-A model, compiled for ngspice
+model: build/model/maaqfe_channel.osdi
+
+build/model/maaqfe_channel.osdi: model/maaqfe_channel.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # the whole channel at typical on one 90,000-electron event
 pulse: logic gds
@@ -64,6 +71,19 @@ CROSSING_BENCHES ?= loop boost_loop shaper_loop startup offsets pulse noise powe
 .PHONY: crossings
 crossings: logic gds
 	tclsh scripts/crossings.tcl $(CROSSING_BENCHES)
+
+# the self-test sequencer through the stock OpenROAD flow, timed at slow and fast
+flow:
+	tclsh flow/run.tcl
+
+# the model's records at typical: fit, full linearity, count rate, and a burst
+# against the transistors (results in build/records/run, recorded in doc/model.rst)
+RECORDS := build/records
+records: logic gds
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out $(RECORDS)/fit
+	signoff sim $(CONFIG) burst --corner tt --samples 0 --out $(RECORDS)/burst
+	tclsh scripts/model_records.tcl -params $(RECORDS)/fit/spec/model/tt/model.params \
+		-burst $(RECORDS)/burst/spec/burst/tt -out $(RECORDS)/run all
 
 clean:
 	rm -rf build

@@ -1,0 +1,44 @@
+burst: 90,000-electron events at 50,000 a second, above the reset's ceiling
+.include $ROOT/circuits/maaqfe_channel.spice
+
+* supplies
+Vdd VDD 0 {vdd}
+Vddd VDDD 0 {vddd}
+* tester's own logic supply, kept off the channel's VDDD
+Vtst VTST 0 {vddd}
+
+* detector pixel, return decoupled to VDD, dark current into the pixel node
+Cdet det VDD 50p
+Ileak 0 det 10p
+Rsrc det in 50
+* 90,000 e- every 20 us from 20 us
+Iq 0 det pulse(0 2.8837u 20u 1n 1n 4n 20u)
+
+Xch VDD VDDD 0 in shaped hit vth test_level inj_small inj_big maaqfe_channel
+Cload shaped 0 1p
+
+* tester side, idle
+Vth vthsrc 0 {vdd-0.55}
+Rth vthsrc vth 10k
+Vtl tlsrc 0 0
+Rtl tlsrc test_level 1k
+Xbs inj_small 0 VTST 0 sg13g2_buf_1
+Xbb inj_big 0 VTST 0 sg13g2_buf_1
+
+* start the operating-point search near the input's level, one V_SG below VDD, because
+* the reset's picoampere currents leave Newton little to go on there
+.nodeset v(in)={vdd-0.3} v(xch.out)={vdd-0.3} v(xch.xcsa.fold)={vdd-0.64} v(xch.xcsa.hiz)={vdd-0.39}
+
+.control
+* fall back on a 1.5 ms power-up when Newton and its stepping fail (see benches/pulse.sp)
+optran 1 1 1 50n 1.5m 0
+set wr_singlescale
+set wr_vecnames
+save shaped xch.out in
+tran 10n 620u 0 50n
+wrdata burst.dat v(shaped) v(xch.out) v(in)
+echo "t_first = 20e-6" > burst.par
+echo "period = 20e-6" >> burst.par
+echo "events = 30" >> burst.par
+.endc
+.end

@@ -1,0 +1,76 @@
+enc_cdet: ENC against detector capacitance, estimated from .noise
+* ngspice's devices are silent in transient, so each ENC is the rms output noise from
+* .noise divided by the peak per electron of a reference event at the same capacitance.
+.include $ROOT/circuits/maaqfe_channel.spice
+
+* supplies
+Vdd VDD 0 {vdd}
+Vddd VDDD 0 {vddd}
+* tester's own logic supply, kept off the channel's VDDD
+Vtst VTST 0 {vddd}
+
+* Detector pixel, return decoupled to VDD. Its capacitance is altered below, and the
+* 10 pA of dark current stays at every capacitance, so that only the capacitance moves.
+Cdet det VDD 50p
+Ileak 0 det 10p
+Rsrc det in 50
+* reference event, 90,000 e- at 10 us
+Iq 0 det dc 0 ac 1 pulse(0 2.8837u 10u 1n 1n 4n 1)
+
+Xch VDD VDDD 0 in shaped hit vth test_level inj_small inj_big maaqfe_channel
+Cload shaped 0 1p
+
+* tester side, idle
+Vth vthsrc 0 {vdd-0.55}
+Rth vthsrc vth 10k
+Vtl tlsrc 0 0
+Rtl tlsrc test_level 1k
+Xbs inj_small 0 VTST 0 sg13g2_buf_1
+Xbb inj_big 0 VTST 0 sg13g2_buf_1
+
+* start the operating-point search near the input's level, one V_SG below VDD, because
+* the reset's picoampere currents leave Newton little to go on there
+.nodeset v(in)={vdd-0.3} v(xch.out)={vdd-0.3} v(xch.xcsa.fold)={vdd-0.64} v(xch.xcsa.hiz)={vdd-0.39}
+
+.control
+* fall back on a 1.5 ms power-up when Newton and its stepping fail, as they do in a few
+* percent of runs on the extracted core, because the reset's picoampere currents leave
+* the operating point ill-conditioned. The channel settles within 1 ms of power-up.
+optran 1 1 1 50n 1.5m 0
+echo "t_event = 10e-6" > enc_cdet.par
+echo "charge_e = 90000" >> enc_cdet.par
+* integrated output noise at each capacitance in pF, 10 Hz to 1 GHz as in the noise
+* bench. Every noise run comes first, because a noise run after a transient failed
+* ("Too many iterations without convergence") while the same run before it converged.
+set noise_rms = ( )
+foreach cdet 0 10 20 50 100
+  let capacitance = $cdet * 1e-12
+  alter Cdet = $&capacitance
+  noise v(shaped) Iq dec 20 10 1g
+  set noise_rms = ( $noise_rms $&onoise_total )
+end
+
+* peak per electron from the reference event at each capacitance, counted in the
+* constant plot because every analysis makes a new current plot
+setplot const
+let run = 0
+foreach cdet 0 10 20 50 100
+  let run = run + 1
+  set tag = "$&run"
+  let capacitance = $cdet * 1e-12
+  alter Cdet = $&capacitance
+  save shaped
+  tran 10n 25u 0 50n
+  meas tran baseline_{$cdet}pf avg v(shaped) from=5u to=10u
+  meas tran peak_{$cdet}pf max v(shaped) from=10u to=15u
+  let per_electron = (peak_{$cdet}pf - baseline_{$cdet}pf) / 90000
+  let enc = $noise_rms[$tag] / per_electron
+  let enc_{$cdet}pf = enc
+  print enc_{$cdet}pf
+  echo "cdet_pf_{$tag} = $cdet" >> enc_cdet.par
+  echo "onoise_{$tag} = $noise_rms[$tag]" >> enc_cdet.par
+  echo "enc_{$tag} = $&enc" >> enc_cdet.par
+end
+echo "runs = $&run" >> enc_cdet.par
+.endc
+.end
