@@ -5,7 +5,7 @@ CORNER ?= tt
 BENCH ?= pulse
 VVP := build/logic/selftest_cosim.vvp
 
-.PHONY: all logic model pulse bench corners test unit signoff pending enc plots drift gds layout_png flow records clean
+.PHONY: all logic model pulse bench corners test unit signoff pending enc curves plots drift gds layout_png flow records clean
 
 all: logic model gds
 
@@ -57,7 +57,11 @@ pending:
 enc:
 	tclsh scripts/enc_sweep.tcl -plot doc/enc_sweep.png
 
-plots: enc
+# the datasheet's curves from bench runs at the corners (results in build/plots)
+curves: logic gds
+	tclsh scripts/plots.tcl
+
+plots: enc curves layout_png
 
 # shaped baseline against temperature and supply at tt, outside CI
 drift: logic gds
@@ -96,5 +100,5 @@ build/gds/csa_core.gds: layout/csa_core.py layout/sg13_draw.py circuits/csa_core
 	PYTHONPYCACHEPREFIX=build/pycache $${PYTHON_EXE:-python3} layout/csa_core.py
 
 # the picture of the layout in doc/layout.rst, from the GDS that gds makes
-layout_png:
+layout_png: gds
 	klayout -zz -r layout/plot.py -rd gds=build/gds/csa_core.gds -rd png=doc/layout.png

@@ -1,16 +1,20 @@
 #!/usr/bin/env tclsh
-# Model records: linearity, count rate and a burst against the transistors
+# Model records: linearity, count rate, a burst against the transistors, and the
+# self-test's false-fail rate under seeded noise
 
 # usage: tclsh scripts/model_records.tcl -params FILE ?-burst DIR? ?-out DIR? ?-seed N?
-#            ?-events N? ?-vdd V? ?-temp C? linearity|rate|burst|all
+#            ?-events N? ?-vdd V? ?-temp C? ?-runs N? ?-jobs N?
+#            linearity|rate|burst|selftest|all
 # FILE is model.params from a model bench run; DIR holds burst.dat from the burst bench.
+# -runs is the number of seeded self-tests in each noise case, -jobs how many ngspice
+# runs go at once (each on one thread).
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts measure.tcl]
 
 set electron 1.602177e-19
 set options [dict create -params {} -burst {} -out [file join $root build records] \
-    -seed 1 -events 200 -vdd 1.2 -temp 27]
+    -seed 1 -events 200 -vdd 1.2 -temp 27 -runs 30 -jobs 6]
 set records {}
 foreach {name value} $argv {
     if {[string index $name 0] ne "-"} {
@@ -21,8 +25,8 @@ foreach {name value} $argv {
     if {![dict exists $options $name]} { error "model records: unknown option $name" }
     dict set options $name $value
 }
-if {[llength $records] == 0} { error "model records: name linearity, rate, burst or all" }
-if {$records eq "all"} { set records {linearity rate burst} }
+if {[llength $records] == 0} { error "model records: name linearity, rate, burst, selftest or all" }
+if {$records eq "all"} { set records {linearity rate burst selftest} }
 set out [file normalize [dict get $options -out]]
 file mkdir $out
 
@@ -217,6 +221,146 @@ proc record_burst {} {
     }
     lappend lines [format "worst_difference_pct = %+.2f" $worst]
     record burst $lines
+}
+
+# Self-test under noise: the sequencer in d_cosim around the model, as the logic bench
+# runs it, with Gaussian samples (trrandom, seeded) through a CR-RC of the shaper's time
+# constants added at the discriminator's input. Each case sizes the noise from the
+# transistors' .noise figure in the parameter file: the tester's case with no detector,
+# a channel tested with its 50 pF pixel attached, and that noise tripled, where failures
+# are frequent enough to check the tail estimate against the count.
+# erfc(x) for x >= 0 to a relative error under 1.2e-7, by the Chebyshev fit of
+# Numerical Recipes' erfcc; tcllib's erfc loses the far tail that the estimate needs
+proc tcl::mathfunc::erfc {x} {
+    if {$x < 0} { error "erfc: negative argument $x" }
+    set t [expr {1.0 / (1.0 + 0.5 * $x)}]
+    set sum 0.17087277
+    foreach c {-0.82215223 1.48851587 -1.13520398 0.27886807 -0.18628806 0.09678418 \
+            0.37409196 1.00002368 -1.26551223} {
+        set sum [expr {$c + $t * $sum}]
+    }
+    return [expr {$t * exp(-$x * $x + $sum)}]
+}
+
+proc record_selftest {} {
+    global root out osdi card parameters options
+    set vvp [file join $out selftest_cosim.vvp]
+    exec iverilog -g2012 -Wall -s selftest_cosim -o $vvp \
+        [file join $root benches selftest_cosim.sv] [file join $root rtl selftest_seq.sv] 2>@ stderr
+    set handle [open [file join $root benches model selftest_model.sp]]
+    set template [read $handle]
+    close $handle
+
+    # writes a deck; returns its name
+    proc selftest_deck {name detector leakage gain seed} {
+        upvar 1 template template vvp vvp
+        global out osdi card
+        set text [string map [list @DETECTOR@ $detector @LEAKAGE@ $leakage @NOISE_GAIN@ $gain \
+            @SEED@ $seed @PARAMETERS@ $card @OSDI@ $osdi @VVP@ $vvp] $template]
+        if {[regexp {@[A-Z_]+@} $text missing]} { error "model records: selftest_model.sp keeps $missing" }
+        set handle [open [file join $out $name.sp] w]
+        puts -nonewline $handle $text
+        close $handle
+        return $name
+    }
+
+    # runs decks, -jobs at once; returns a dict of name to the log's figures
+    proc selftest_runs {names} {
+        global out options
+        set results {}
+        set queue $names
+        set running {}
+        while {[llength $queue] > 0 || [llength $running] > 0} {
+            while {[llength $running] < [dict get $options -jobs] && [llength $queue] > 0} {
+                set name [lindex $queue 0]
+                set queue [lrange $queue 1 end]
+                dict set running $name [open |[list sh -c {cd "$1" && exec ngspice -b "$2.sp" > "$2.log" 2>&1} \
+                    sh $out $name] r]
+            }
+            # wait for the oldest run
+            set name [lindex [dict keys $running] 0]
+            if {[catch {close [dict get $running $name]} message]} {
+                error "model records: ngspice failed on $name.sp: $message"
+            }
+            dict unset running $name
+            set handle [open [file join $out $name.log]]
+            set log [read $handle]
+            close $handle
+            foreach pattern {Error error: {Timestep too small} aborted failed!} {
+                if {[string first $pattern $log] >= 0} { error "model records: '$pattern' in $name.log" }
+            }
+            set values {}
+            foreach line [split $log \n] {
+                if {[regexp {^(\w+) = (\S+)$} $line -> key value] && [string is double -strict $value]} {
+                    dict set values $key $value
+                }
+            }
+            foreach key {baseline_v vth_v noise_rms big_peak_v small_peak_v done pass big_hits small_hits} {
+                if {![dict exists $values $key]} { error "model records: $name.log has no $key" }
+            }
+            dict set results $name $values
+        }
+        return $results
+    }
+
+    # calibration: the noise network's rms at a gain of one
+    set calibration [selftest_runs [list [selftest_deck selftest_unit 0 0 1 1]]]
+    set unit_rms [dict get $calibration selftest_unit noise_rms]
+    if {$unit_rms <= 0} { error "model records: the noise network gave no noise" }
+
+    set tester [dict get $parameters noise_rms_tester]
+    set detector [dict get $parameters noise_rms_detector]
+    set cases [list tester 0 0 $tester detector 50p 10p $detector \
+        detector_x3 50p 10p [expr {3 * $detector}]]
+    set runs [dict get $options -runs]
+    set lines [list "# self-test of a good channel at a threshold of the baseline plus 20,000 e-," \
+        "# $runs seeded runs (seeds 1 to $runs) for each noise case; the estimate is the Gaussian tail" \
+        "# at each pulse's peak, 10 big and 10 small, plus noise crossings in the 640 us count" \
+        [format "# noise network rms at unit gain: %.4f V" $unit_rms] \
+        "case target_mv rms_mv big_margin_mv small_margin_mv failed runs estimate"]
+    set pi [expr {acos(-1.0)}]
+    foreach {case cdet leakage target} $cases {
+        set gain [expr {$target / $unit_rms}]
+        set names {}
+        for {set seed 1} {$seed <= $runs} {incr seed} {
+            lappend names [selftest_deck selftest_${case}_$seed $cdet $leakage $gain $seed]
+        }
+        puts "running the self-test $runs times, $case noise [format %.2f [expr {$target * 1e3}]] mV rms"
+        set results [selftest_runs $names]
+        set failed 0
+        set rms {}
+        set big {}
+        set small {}
+        set idle {}
+        dict for {name values} $results {
+            if {[dict get $values done] < 0.5 || [dict get $values pass] < 0.5} { incr failed }
+            lappend rms [dict get $values noise_rms]
+            set vth [dict get $values vth_v]
+            lappend big [expr {[dict get $values big_peak_v] - $vth}]
+            lappend small [expr {$vth - [dict get $values small_peak_v]}]
+            lappend idle [expr {$vth - [dict get $values baseline_v]}]
+        }
+        set sigma [expr {[tcl::mathop::+ {*}$rms] / [llength $rms]}]
+        set big_margin [tcl::mathfunc::min {*}$big]
+        set small_margin [tcl::mathfunc::min {*}$small]
+        set idle_margin [tcl::mathfunc::min {*}$idle]
+        # Gaussian tail at each peak, and Rice's rate of upcrossings of the threshold by
+        # the noise alone, whose zero-crossing frequency for a CR-RC of 0.6 and 0.8 us is
+        # 1 / (2 pi sqrt(0.6 us 0.8 us))
+        set tail_big [expr {0.5 * erfc($big_margin / $sigma / sqrt(2.0))}]
+        set tail_small [expr {0.5 * erfc($small_margin / $sigma / sqrt(2.0))}]
+        set crossings [expr {640e-6 / (2 * $pi * sqrt(0.6e-6 * 0.8e-6)) * exp(-0.5 * pow($idle_margin / $sigma, 2))}]
+        set pass [expr {pow(1 - $tail_big, 10) * pow(1 - $tail_small, 10) * exp(-$crossings)}]
+        # below 1e-15 the product's rounding hides the tail, so the sum of the terms stands
+        set estimate [expr {1 - $pass}]
+        if {$estimate < 1e-12} {
+            set estimate [expr {10 * $tail_big + 10 * $tail_small + $crossings}]
+        }
+        lappend lines [format "%-12s %9.2f %6.2f %13.1f %15.1f %6d %4d %9.2e" $case [expr {$target * 1e3}] \
+            [expr {$sigma * 1e3}] [expr {$big_margin * 1e3}] [expr {$small_margin * 1e3}] $failed $runs \
+            $estimate]
+    }
+    record selftest $lines
 }
 
 foreach name $records {

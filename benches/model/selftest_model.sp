@@ -71,7 +71,7 @@ Bdisc disc_in VSS v=v(shaped)+v(noise)
 
 .control
 pre_osdi @OSDI@
-save disc_in noise vth st_done st_pass big3 big2 big1 big0 small3 small2 small1 small0
+save shaped disc_in noise vth st_done st_pass big3 big2 big1 big0 small3 small2 small1 small0
 
 * Settle with test_en low, and pause at 400 us
 * A second tran would restart Icarus, which d_cosim can't do, so the threshold
@@ -88,6 +88,9 @@ resume
 
 * Read the noise and the sequencer at the end
 meas tran noise_rms rms v(noise) from=390u to=1079u
+* Noiseless pulse heights: the big steps fall in 436 to 756 us, the small ones after
+meas tran big_peak_v max v(shaped) from=436u to=756u
+meas tran small_peak_v max v(shaped) from=756u to=1079u
 meas tran vth_v find v(vth) at=1079u
 meas tran done_bit find v(st_done) at=1079u
 meas tran pass_bit find v(st_pass) at=1079u
@@ -104,7 +107,7 @@ let big_hits = 8 * (big3_bit gt 0.5) + 4 * (big2_bit gt 0.5) + 2 * (big1_bit gt 
 let small_hits = 8 * (small3_bit gt 0.5) + 4 * (small2_bit gt 0.5) + 2 * (small1_bit gt 0.5) + (small0_bit gt 0.5)
 let done = done_bit gt 0.5
 let pass = pass_bit gt 0.5
-print baseline_v vth_v noise_rms done pass big_hits small_hits
+print baseline_v vth_v noise_rms big_peak_v small_peak_v done pass big_hits small_hits
 .endc
 
 .end
