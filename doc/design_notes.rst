@@ -344,6 +344,60 @@ specification binds at tt only:
        | ``first_peak_mv -15.33 (ss_hot_hv) to 741.4 (ff_wcs_cold_lv)``
      - none
 
+The channel model and the logic
+------------------------------
+
+Figures here are the model bench's (``signoff sim signoff/maaqfe.toml model``),
+fitted on the channel with the CSA core extracted and the other leaves
+schematic, unless they name a record (``make records``).
+
+Ports held at the supply
+   The first capacitance runs held every CSA port at VDD minus 0.3 V. The
+   input sits one V_SG below VDD, but the output and pz idle elsewhere, so
+   the junction and overlap capacitances read at the wrong bias, and the
+   fitted pz stray and input capacitance were off by tens of femtofarads.
+   The model's peak then differed from the transistors' by 6.7% at ff, 70 C.
+   Fix: the capacitance deck holds each port at its measured idle level
+   from the operating point of the same corner.
+
+Reset law without the input current
+   I0 fitted from the DC sweep of Mf alone (282 pA at tt) left the model's
+   CSA recovering faster than the transistors'. The out slope after a large
+   event gives 311 pA at tt, because the input device draws 26 pA (tt) to
+   104 pA (ff, 70 C) from the input, which the reset must also carry. Fix:
+   the model takes I0 from the DC law and draws the input current as a
+   parameter of its own, read from the operating point.
+
+Recovery switch without a ceiling
+   The recovery switch across Mf conducts exponentially once Mf's drop
+   passes about 0.13 V (an e-fold per 26 mV at tt), so the transistor reset
+   has no hard ceiling. The burst record (30 events of 90,000 electrons every
+   20 us, above the reset's average ceiling of I0/Q, 19,600 events a second
+   at tt) settles with transistor peaks of 268.7 mV (10.8% low) and the CSA
+   output at 0.708 V. The model, with the switch's fitted law, settles at
+   291.5 mV, 8.5% high. The model carries the switch's law only from a DC
+   sweep, whose range stops before the burst's drop. Not fixed, and recorded
+   in "The channel model" with the burst.
+
+Trap with a threshold on a clock edge
+   The logic bench's high-gain run stopped with "timestep too small" when
+   the model's discriminator fell just after a clock edge with the
+   trapezoidal rule. Fix: Gear integration in that deck, and the
+   discriminator's noise samples placed 25 ns off the clock edges.
+
+Overlapping pulses in a Poisson train
+   The count-rate record at 50,000 events a second stopped with "breakpoint
+   in the past": two events less than 6 ns apart gave the current source's
+   PWL corners out of order. Fix: an event within 10 ns of the one before it
+   moves to 10 ns after it.
+
+Parabola at late times
+   The rate record's first table read peaks of -643% and mean heights of
+   109% at 1,000 events a second. The peak finder fitted its parabola in
+   absolute time, and at 0.13 s with 100 ns samples the squares cancelled in
+   double precision. Fix: the fit is taken about the top sample; a unit test
+   of a pulse 0.2 s into a run catches the old form.
+
 Attempts on rows still missed
 -----------------------------
 
@@ -373,6 +427,32 @@ ENC at typical, stretch goal of 2,000 electrons (the first cut gave 2,280):
    before); the shaped baseline at ss, 0 C fell to 0.18 V. The attempt
    spent most of the margin of two binding rows and did not reach the
    goal, so the sizes went back.
+
+Model agreement, at most 3% at every corner (the largest difference of the
+model's shaper peak from the transistors' over eight charges from 3,000 to
+90,000 electrons with 50 pF):
+
+1. A first fit from block runs: CSA gain and loss, Cf and Cpz from AC runs,
+   I0 from Mf's DC law, R1, R2 and C2 from steps into the shaper, and a
+   linear follower. It gave 1.45% at tt and 6.7% at ff, 70 C ("Ports held
+   at the supply").
+2. Ports held at their measured idle levels, and the shaper's virtual
+   ground offset from the CSA input (which biases Mpz) as a parameter:
+   6.1% at ss, 0 C, where the follower's gain falls near the low baseline
+   (0.196 V).
+3. A follower gain law (one gain at idle, one along the pulse, and the rise
+   over which it changes) from three step sizes into the shaper: 3.8% at
+   ss, 0 C.
+4. I0 from the DC law with the input current drawn as its own parameter
+   ("Reset law without the input current"): 3.92% at ss, 0 C and 3.14% at
+   ss, 70 C, against 1.57% at tt, 1.25% at ff, 0 C and 0.85% at ff, 70 C.
+
+At ss, 0 C the model reads high by 1.9% at 90,000 electrons and by 3.9% at
+3,000. The follower's law was checked against the transistor follower alone
+at the three step sizes and agrees, so the remaining difference lies before
+the follower, in the CSA and the pole-zero stage, and grows as the charge
+falls. The model as committed (attempt 4) is kept because each of its
+parameters is read from a block run; its worst figure is 3.92% at ss, 0 C.
 
 Budgets against the first cut
 -----------------------------

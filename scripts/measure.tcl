@@ -149,15 +149,19 @@ proc measure::peak {xs ys from to} {
     }
     lassign [lrange $xs [expr {$index - 1}] [expr {$index + 1}]] x0 x1 x2
     lassign [lrange $ys [expr {$index - 1}] [expr {$index + 1}]] y0 y1 y2
-    set denominator [expr {($x0 - $x1) * ($x0 - $x2) * ($x1 - $x2)}]
-    if {$denominator == 0} { return [list $x1 $y1] }
-    set a [expr {($x2 * ($y1 - $y0) + $x1 * ($y0 - $y2) + $x0 * ($y2 - $y1)) / $denominator}]
-    set b [expr {($x2 * $x2 * ($y0 - $y1) + $x1 * $x1 * ($y2 - $y0) + $x0 * $x0 * ($y1 - $y2)) / $denominator}]
-    set c [expr {($x1 * $x2 * ($x1 - $x2) * $y0 + $x2 * $x0 * ($x2 - $x0) * $y1 + $x0 * $x1 * ($x0 - $x1) * $y2) / $denominator}]
+    # fit about the top sample, since at 0.1 s with 100 ns steps the squares of the
+    # absolute times cancel to nothing in double precision
+    set u0 [expr {$x0 - $x1}]
+    set u2 [expr {$x2 - $x1}]
+    if {$u0 == 0 || $u2 == 0 || $u0 == $u2} { return [list $x1 $y1] }
+    set slope0 [expr {($y0 - $y1) / $u0}]
+    set slope2 [expr {($y2 - $y1) / $u2}]
+    set a [expr {($slope0 - $slope2) / ($u0 - $u2)}]
+    set b [expr {$slope0 - $a * $u0}]
     if {$a >= 0} { return [list $x1 $y1] }
     set vertex [expr {-$b / (2.0 * $a)}]
-    if {$vertex < $x0 || $vertex > $x2} { return [list $x1 $y1] }
-    return [list $vertex [expr {$a * $vertex * $vertex + $b * $vertex + $c}]]
+    if {$vertex < $u0 || $vertex > $u2} { return [list $x1 $y1] }
+    return [list [expr {$x1 + $vertex}] [expr {$y1 - $b * $b / (4.0 * $a)}]]
 }
 
 # Rising crossings of level, with a hysteresis band so that one slow edge counts once

@@ -155,6 +155,10 @@ proc record_rate {} {
         set time 20e-6
         for {set n 0} {$n < $count} {incr n} {
             set time [expr {$time - log(1.0 - rand()) / $rate}]
+            # keep the 5 ns pulses apart; an event within 10 ns of the last one moves to 10 ns
+            if {[llength $times] > 0 && $time - [lindex $times end] < 10e-9} {
+                set time [expr {[lindex $times end] + 10e-9}]
+            }
             lappend times $time
         }
         set table [run_train rate_$rate $times [lrepeat $count $charge] [expr {$time + 20e-6}] 100n]

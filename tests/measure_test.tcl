@@ -100,6 +100,18 @@ lassign [measure::peak $times $values 10e-6 15e-6] peak_time peak
 check "peak height within 0.1%" [near $peak 0.65 0.00025]
 check "peak time within 10 ns" [near $peak_time 10.8e-6 10e-9]
 
+# the same pulse 0.2 s into a run, where squared absolute times lose the parabola
+set times {}
+set values {}
+for {set step 0} {$step <= 600} {incr step} {
+    set t [expr {0.2 + $step * 100e-9}]
+    lappend times $t
+    lappend values [crrc $t 0.20001 0.8e-6 0.25 0.4]
+}
+lassign [measure::peak $times $values 0.20001 0.200015] peak_time peak
+check "late peak height within 0.1%" [near $peak 0.65 0.00025]
+check "late peak time within 20 ns" [near $peak_time 0.2000108 20e-9]
+
 puts "rising edges"
 set times {}
 set values {}
