@@ -12,31 +12,31 @@ module maaqfe_channel(vdd, vddd, vss, in, shaped, hit, vth, test_level, inj_smal
     // extracted CSA core); the model bench passes every corner's own.
 
     // CSA
-    parameter real cf = 201.5e-15 from (0:inf);          // feedback capacitance (Cf)
-    parameter real cin = 4.50e-12 from [0:inf);         // capacitance at the input with the detector removed
+    parameter real cf = 201.5e-15 from (0:inf);        // feedback capacitance (Cf)
+    parameter real cin = 4.50e-12 from [0:inf);        // capacitance at the input with the detector removed
     parameter real a0 = 6120 from (0:inf);             // open-loop gain
-    parameter real gbw = 149e6 from (0:inf);            // gain-bandwidth product, Hz
-    parameter real vsg = 0.301 from (0:inf);            // input level below VDD
+    parameter real gbw = 149e6 from (0:inf);           // gain-bandwidth product, Hz
+    parameter real vsg = 0.301 from (0:inf);           // input level below VDD
     parameter real out_min = 0.05 from [0:inf);        // lowest CSA output above VSS
     parameter real input_current = 26e-12;             // drawn from the input by the input device
 
     // subthreshold reset (Mf) and pole-zero copy (Mpz, npz copies of Mf)
     parameter real i0 = 282e-12 from (0:inf);          // saturation current of Mf
-    parameter real npz = 20.04 from (0:inf);              // Cpz / Cf and Mpz / Mf
+    parameter real npz = 20.04 from (0:inf);           // Cpz / Cf and Mpz / Mf
     parameter real cpz_stray = 93e-15 from [0:inf);    // pz to ground: wiring, junctions, R1's own
-    parameter real isw = 0.47e-12 from [0:inf);           // recovery switch, extrapolated to zero drop
-    parameter real vsw = 26.3e-3 from (0:inf);           // its e-fold in the drop across Mf
+    parameter real isw = 0.47e-12 from [0:inf);        // recovery switch, extrapolated to zero drop
+    parameter real vsw = 26.3e-3 from (0:inf);         // its e-fold in the drop across Mf
 
     // CR-RC shaper and follower
     parameter real r1 = 148.5e3 from (0:inf);
     parameter real r2 = 2.742e6 from (0:inf);
     parameter real c2 = 290e-15 from (0:inf);          // C2 with the gain stage's gate-drain overlap
-    parameter real stage_gain = 128.6 from (0:inf);      // gain of the shaper's one stage
-    parameter real vg_offset = -0.75e-3;                    // its virtual ground less the CSA input, which biases Mpz
-    parameter real follower_low = 0.891 from (0:inf);   // gain at the idle level
-    parameter real follower_high = 0.892 from (0:inf);  // gain along the pulse
+    parameter real stage_gain = 128.6 from (0:inf);    // gain of the shaper's one stage
+    parameter real vg_offset = -0.75e-3;               // its virtual ground less the CSA input, which biases Mpz
+    parameter real follower_low = 0.891 from (0:inf);  // gain at the idle level
+    parameter real follower_high = 0.892 from (0:inf); // gain along the pulse
     parameter real follower_knee = 20e-3 from (0:inf); // rise at ga over which the gain changes
-    parameter real baseline = 0.425;                    // shaped output with no signal
+    parameter real baseline = 0.425;                   // shaped output with no signal
     parameter real gain_scale = 1.0 from (0:inf);      // multiplies the shaper gain, for the logic bench's failing case
 
     // discriminator
