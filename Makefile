@@ -5,7 +5,7 @@ CORNER ?= tt
 BENCH ?= pulse
 VVP := build/logic/selftest_cosim.vvp
 
-.PHONY: all logic model pulse bench corners test unit signoff pending enc curves plots drift gds layout_png flow records clean
+.PHONY: all logic model pulse bench corners test unit signoff pending enc curves plots drift gds layout_png flow records area clean
 
 all: logic model gds
 
@@ -88,6 +88,13 @@ records: logic gds
 	signoff sim $(CONFIG) burst --corner tt --samples 0 --out $(RECORDS)/burst
 	tclsh scripts/model_records.tcl -params $(RECORDS)/fit/spec/model/tt/model.params \
 		-burst $(RECORDS)/burst/spec/burst/tt -out $(RECORDS)/run all
+
+# the channel's area estimate: the drawn core (csa_core.toml's layout) and the
+# sequencer's placed core (make flow) as measured, the other blocks from their devices
+CORE_AREA_UM2 ?= 19717
+SEQUENCER_AREA_UM2 ?= 7630
+area:
+	tclsh scripts/area_estimate.tcl $(CORE_AREA_UM2) $(SEQUENCER_AREA_UM2)
 
 clean:
 	rm -rf build
