@@ -446,13 +446,36 @@ model's shaper peak from the transistors' over eight charges from 3,000 to
 4. I0 from the DC law with the input current drawn as its own parameter
    ("Reset law without the input current"): 3.92% at ss, 0 C and 3.14% at
    ss, 70 C, against 1.57% at tt, 1.25% at ff, 0 C and 0.85% at ff, 70 C.
+   At ss, 0 C the model read high by 1.9% at 90,000 electrons and by 3.9%
+   at 3,000.
+5. The CSA's open-loop gain read from an AC run of the transistor channel
+   (out against the input current with 50 pF) at the shaper's centre
+   frequency, 1/(2 pi sqrt(tau1 tau2)), instead of from the step's
+   extrapolated height and 10-90% rise. The AC run shows why the step fit
+   reads high: the regulated cascode's gain falls with frequency, so at
+   ss, 0 C the gain that the transimpedance implies is about 6,400 at
+   10 kHz, 3,400 at 160 kHz and 2,200 at 400 kHz, where the step's height
+   gave 7,456. This gave 1.15% at ss, 0 C and 1.08% at ss, 70 C, but 3.24%
+   at ff, 0 C and 5.48% at ff, 70 C, where the model now read low.
+6. The same AC run fitted over the whole band, each frequency weighted by
+   the shaped pulse's energy there: 3.29% at ss, 0 C and 2.96% at ss, 70 C,
+   1.66% at tt, 1.51% at ff, 0 C and 0.70% at ff, 70 C. This is the model
+   as committed. Taking the gain from the band and the bandwidth from the
+   step instead gave 1.85% at ss, 0 C but 6.09% at ff, 70 C.
 
-At ss, 0 C the model reads high by 1.9% at 90,000 electrons and by 3.9% at
-3,000. The follower's law was checked against the transistor follower alone
-at the three step sizes and agrees, so the remaining difference lies before
-the follower, in the CSA and the pole-zero stage, and grows as the charge
-falls. The model as committed (attempt 4) is kept because each of its
-parameters is read from a block run; its worst figure is 3.92% at ss, 0 C.
+The error left at ss grows as the charge falls (at ss, 0 C, +3.29% at
+3,000 electrons and +1.4% above 50,000), and none of the CSA's parameters
+moves it: one-off runs of the model bench's decks at ss, 0 C outside CI,
+with the CSA's internal nodes brought out to ports in a scratch copy of the
+model, changed the open-loop gain, the bandwidth, an output resistance, a
+doublet in the open-loop gain and a slope factor in the reset law, and each
+moved the small and large charges together. The same runs put 1.2 points of
+the difference in the CSA's output and 0.7 in the shaper, while the
+follower's law agrees with the transistors within 0.2% at both charges. A
+model that meets the row at ss would need the CSA's small-signal response
+at the low baseline of ss (0.20 V at 0 C) in more detail than one pole and
+the reset law give, and it is left open with its best figure, 3.29% at
+ss, 0 C.
 
 Budgets against the first cut
 -----------------------------

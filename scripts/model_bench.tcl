@@ -261,9 +261,50 @@ set inverse_gain [expr {1.0 / $inverse_gain}]
 if {$inverse_gain <= $cf} {
     error "model bench: CSA gain [expr {1.0 / $inverse_gain}] V/C is above 1/Cf"
 }
-set a0 [expr {$total_capacitance / ($inverse_gain - $cf)}]
-set gbw [expr {$total_capacitance / (2.0 * acos(-1) * $cf * $rise_tau)}]
+set a0_step [expr {$total_capacitance / ($inverse_gain - $cf)}]
+set gbw_step [expr {$total_capacitance / (2.0 * acos(-1) * $cf * $rise_tau)}]
 set charge_loss_pct [expr {(1.0 - $cf / $inverse_gain) * 100.0}]
+
+# The regulated cascode's gain falls from a few kHz on, so the CSA's open-loop gain is
+# no single pole (at ss, 0 C about 6,400 at 10 kHz and 2,200 at 400 kHz). The model's
+# pole is fitted to the transimpedance Z = out / I_in over the band, weighted by the
+# energy of the shaped pulse at each frequency, |tau1 / ((1 + s tau1)(1 + s tau2))|^2
+# per unit frequency:
+# 1 / A = (-1 / Z - (s Cf + g_f)) / (s (Cf + C_in + C_det) + g_f) = 1 / A0 + s tau / A0,
+# with g_f Mf's conductance at its idle current.
+set pi [expr {acos(-1)}]
+set transimpedance [measure::read_table [file join $dir csa_ac.dat]]
+set g_f [expr {($i0 - ($leakage - $input_current)) / $thermal_voltage}]
+set sum_weight 0.0
+set sum_re 0.0
+set sum_im 0.0
+set sum_omega 0.0
+foreach frequency [measure::column $transimpedance frequency] z_re [measure::column $transimpedance z_re] \
+        z_im [measure::column $transimpedance z_im] {
+    set omega [expr {2.0 * $pi * $frequency}]
+    set z_squared [expr {$z_re * $z_re + $z_im * $z_im}]
+    if {$z_squared <= 0} { error "model bench: no CSA transimpedance at $frequency Hz" }
+    set numerator_re [expr {-$z_re / $z_squared - $g_f}]
+    set numerator_im [expr {$z_im / $z_squared - $omega * $cf}]
+    set denominator_im [expr {$omega * ($cf + $total_capacitance)}]
+    set denominator_squared [expr {$g_f ** 2 + $denominator_im ** 2}]
+    set inverse_re [expr {($numerator_re * $g_f + $numerator_im * $denominator_im) / $denominator_squared}]
+    set inverse_im [expr {($numerator_im * $g_f - $numerator_re * $denominator_im) / $denominator_squared}]
+    # samples are spaced evenly in log f, so each stands for a band of width f
+    set weight [expr {$frequency * $tau1 ** 2 / ((1.0 + ($omega * $tau1) ** 2) * (1.0 + ($omega * $tau2) ** 2))}]
+    set sum_weight [expr {$sum_weight + $weight}]
+    set sum_re [expr {$sum_re + $weight * $inverse_re}]
+    set sum_im [expr {$sum_im + $weight * $omega * $inverse_im}]
+    set sum_omega [expr {$sum_omega + $weight * $omega ** 2}]
+}
+set inverse_gain_band [expr {$sum_re / $sum_weight}]
+set tau_over_a0 [expr {$sum_im / $sum_omega}]
+if {$inverse_gain_band <= 0 || $tau_over_a0 <= 0} {
+    error "model bench: CSA open-loop gain fit gave 1/A0 $inverse_gain_band and tau/A0 $tau_over_a0"
+}
+set a0 [expr {1.0 / $inverse_gain_band}]
+set gbw [expr {1.0 / (2.0 * $pi * $tau_over_a0)}]
+set f_shaper [expr {1.0 / (2.0 * $pi * sqrt($tau1 * $tau2))}]
 
 # Noise at the shaper output, and its density at the shaping frequency
 set noise_rms_detector [measure::scalar $sweep noise_rms_detector]
@@ -313,6 +354,9 @@ measure::figure pole_zero_ratio $npz
 measure::figure cpz_stray_ff [expr {$cpz_stray * 1e15}]
 measure::figure input_capacitance_pf [expr {$cin_total * 1e12}]
 measure::figure open_loop_gain $a0
+measure::figure open_loop_gain_step $a0_step
+measure::figure gbw_step_mhz [expr {$gbw_step * 1e-6}]
+measure::figure shaper_frequency_khz [expr {$f_shaper * 1e-3}]
 measure::figure charge_loss_pct $charge_loss_pct
 measure::figure gbw_mhz [expr {$gbw * 1e-6}]
 measure::figure rise_ns [expr {$rise_tau * 1e9}]

@@ -144,7 +144,7 @@ proc record_rate {} {
     expr {srand([dict get $options -seed])}
     set lines [list "# model count rate: $count events of $charge e- a train, seed [dict get $options -seed]" \
         [format "reset ceiling I0 / Q = %.0f events/s (I0 = %.0f pA)" $ceiling [expr {$i0 * 1e12}]] \
-        "rate_per_s mean_shift_mv max_shift_mv mean_peak_pct min_peak_pct piled_pct"]
+        "rate_per_s clean mean_shift_mv max_shift_mv mean_peak_pct min_peak_pct piled_pct"]
 
     # the isolated peak of one event at rest
     set table [run_train rate_single [list 20e-6] [list $charge] 80e-6]
@@ -164,27 +164,34 @@ proc record_rate {} {
         set table [run_train rate_$rate $times [lrepeat $count $charge] [expr {$time + 20e-6}] 100n]
         set results [event_peaks [measure::column $table time] [measure::column $table v(shaped)] $times 2.5e-6]
 
-        # skip the first tenth while the train settles
+        # skip the first tenth while the train settles; an event with another within
+        # 5 us before it or 2.5 us after it is piled up, and one with none in the 10 us
+        # before it and 2.5 us after it is clean, read for the baseline shift and its
+        # height above the level just before it
         set skip [expr {$count / 10}]
         set shifts {}
         set heights {}
-        foreach result [lrange $results $skip end] {
-            lassign $result height shift
-            lappend heights [expr {$height / $single * 100.0}]
-            lappend shifts [expr {$shift * 1e3}]
-        }
         set piled 0
         for {set n $skip} {$n < $count} {incr n} {
             set previous [expr {$n > 0 ? [lindex $times $n] - [lindex $times [expr {$n - 1}]] : 1}]
             set next [expr {$n < $count - 1 ? [lindex $times [expr {$n + 1}]] - [lindex $times $n] : 1}]
             if {$previous < 5e-6 || $next < 2.5e-6} { incr piled }
+            if {$previous < 10e-6 || $next < 2.5e-6} continue
+            lassign [lindex $results $n] height shift
+            lappend shifts [expr {$shift * 1e3}]
+            lappend heights [expr {($height - $shift) / $single * 100.0}]
         }
-        set kept [llength $heights]
-        set mean_shift [expr {[tcl::mathop::+ {*}$shifts] / $kept}]
-        set max_shift [tcl::mathfunc::max {*}$shifts]
-        set mean_height [expr {[tcl::mathop::+ {*}$heights] / $kept}]
+        set kept [expr {$count - $skip}]
+        set clean [llength $heights]
+        if {$clean == 0} {
+            lappend lines [format "%10d %6d %12s %12s %13s %12s %9.1f" $rate 0 - - - - 100.0]
+            continue
+        }
+        set mean_shift [expr {[tcl::mathop::+ {*}$shifts] / $clean}]
+        set max_shift [tcl::mathfunc::max {*}[lmap shift $shifts { expr {abs($shift)} }]]
+        set mean_height [expr {[tcl::mathop::+ {*}$heights] / $clean}]
         set min_height [tcl::mathfunc::min {*}$heights]
-        lappend lines [format "%10d %12.2f %12.2f %13.1f %12.1f %9.1f" $rate $mean_shift $max_shift \
+        lappend lines [format "%10d %6d %12.2f %12.2f %13.1f %12.1f %9.1f" $rate $clean $mean_shift $max_shift \
             $mean_height $min_height [expr {100.0 * $piled / $kept}]]
     }
     lappend lines [format "isolated_peak_mv = %.2f" [expr {$single * 1e3}]]

@@ -42,6 +42,12 @@ echo "out_rest = $&v(xch.out)" >> channel_levels.par
 echo "pz_rest = $&v(xch.pz)" >> channel_levels.par
 echo "vg_rest = $&v(xch.xshaper.vg)" >> channel_levels.par
 
+* CSA transimpedance, out against the input current, with the detector
+ac dec 20 10k 10meg
+let z_re = real(v(xch.out))
+let z_im = imag(v(xch.out))
+wrdata csa_ac.dat z_re z_im
+
 * output noise with the detector and without it (the tester's case)
 noise v(shaped) Iq dec 20 10 1g
 setplot noise1

@@ -70,6 +70,11 @@ figure is trimmed.
 | discriminator hysteresis at the threshold in use | offsets | extracted | 5.3 mV | 3.8 mV (ff, 70 C) | 2.5 to 10 mV (own row) |
 | CSA core area | drc, lvs (csa_core.toml) | layout | 19,717 um2 (194.7 by 101.3 um) | | |
 | CSA core wiring capacitance | pex (csa_core.toml) | layout | 872 fF | | |
+| model's shaper peak against the transistors', 3,000 to 90,000 e- | model | model fitted on extracted | 1.57% | 3.92% (ss, 0 C), missed | at most 3% |
+| model's own peak, 90,000 e- | model | model | 306.0 mV | | 285 to 315 mV at tt (own row) |
+| self-test logic: failures, unknown outputs | logic | Icarus, and d_cosim on the model | 0, 0 | no corner | 0, 0 |
+| sequencer: routing violations | flow | OpenROAD | 0 | no corner | 0 |
+| sequencer: setup and hold slack, 1 MHz, 5% derate | flow | OpenROAD | slow 48.95 and 0.339 ns, fast 49.49 and 0.112 ns | | not negative |
 
 The threshold in use is the shaped baseline plus 20,000 electrons (66.7 mV
 at 300 mV for 90,000). The rows marked "own" are the project's: the
@@ -100,13 +105,33 @@ from the baseline measured at the temperature and supply of use.
 The ENC stretch goal of 2,000 electrons at tt is missed by 2.3%. Two attempts
 are counted in "Design notes": M1 at 25 uA, and longer shaping time constants,
 which reached 2,002 electrons but spent most of the margin of the peaking-time
-and baseline rows and were not kept. The Verilog-A model, the logic
-bench and flow, the datasheet and three of the planted faults are not built
-yet; `signoff/pending` lists them, and CI prints that list.
+and baseline rows and were not kept.
 
-The whole CI run took 984 s (16.4 minutes) on 8 cores for commit 80040f8,
-968 s of it in the channel's spec check, and 1,033 s for commit 6a11715; it
-aims at 30 minutes.
+The Verilog-A model (`model/maaqfe_channel.va`, "The channel model" in
+`doc/model.rst`) is fitted at each corner from block runs of the same
+netlists. It agrees with the transistors within 1.57% at tt and 1.25% and
+0.85% at ff, but reads high by up to 3.92% at ss, 0 C and 3.14% at ss, 70 C,
+against a limit of 3%. Four fits are recorded in "Design notes"; the row
+stays open in `signoff/pending` with that figure, and it is the only open
+row.
+
+The sequencer goes through the kit's stock OpenROAD flow with sg13g2_stdcell
+(`make flow`, `flow/`) at the tester clock of 1 MHz (1,000 ns), with 10% of
+the period for input delays and 20% for output delays, and a 5% derate at the
+slow and fast corners. It has 148 cells of 2,561.8 um2 (fill cells not
+counted) in a core of 87.8 by 86.9 um.
+
+Four planted faults are [[fault]] entries in `signoff/maaqfe.toml` and
+`signoff/csa_core.toml`, each a patch in `tests/faults/` that the sign-off
+applies to a copy: C2 drawn with four units instead of three (caught by the
+shaped peak, the peaking time and the model's own peak), the start-up kick's
+gate on the wrong net in the reference (caught by the supply power and the
+reference-current band), the hit counter counting both edges (caught by the
+logic bench), and one feedback-capacitor unit without its via (caught by
+LVS). The user's guide with the pin table, the tester procedure and the area
+is "maaqfe datasheet" (`doc/datasheet.rst`).
+
+@CITIME@
 
 ## Use
 
@@ -123,6 +148,12 @@ make gds         # build/gds/csa_core.gds from layout/csa_core.py (every bench t
 make layout_png  # redraws doc/layout.png from that GDS
 make enc         # redraws the input-device sweep in doc/enc_sweep.png
 make drift       # the shaped baseline at 0, 27 and 70 C and at 1.08, 1.2 and 1.32 V, tt
+make curves      # the datasheet's plots (pulse at the corners, linearity, ENC, CSA loop) from bench runs
+make plots       # make enc, make curves and make layout_png
+make model       # compiles the Verilog-A model with OpenVAF into build/model
+make records     # the model's records: linearity, count rate, a burst, the self-test's false-fail rate
+make flow        # the sequencer through the stock OpenROAD flow, into build/flow
+make area        # the channel's area estimate
 make crossings   # each block's shortest bench at the corners between the sign-off's (JOBS=6 for six at once)
 ```
 
@@ -142,5 +173,7 @@ under `$PDK_ROOT`, Magic, netgen and KLayout with its Python module (in
 extraction, and `signoff`, the sign-off tool that judges every row of
 the specification (`signoff help`). Its last line is the verdict, and only
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the
-pending list. gnuplot is needed only for `make enc`. `.ci/run` checks these
-tools and runs `make test`.
+pending list. The model needs OpenVAF, and the flow OpenROAD, Yosys and
+OpenROAD-flow-scripts with the ihp-sg13g2 platform under `$FLOW_HOME`.
+gnuplot is needed only for `make enc` and `make curves`. `.ci/run` checks
+these tools and runs `make test`.
