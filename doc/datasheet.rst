@@ -203,12 +203,12 @@ the project's. Worst corner is given where a row holds at every corner.
      - 2.5 to 10 mV (own)
      - extracted, CI (offsets)
    * - model against transistors, shaper peak
-     - 1.57%
-     - 3.92% (ss, 0 C), missed
+     - 1.66%
+     - 3.29% (ss, 0 C), missed
      - at most 3%
      - model, CI (model)
    * - model's own peak, 90,000 e-
-     - 306.0 mV
+     - 306.2 mV
      -
      - 285 to 315 mV at tt (own)
      - model, CI (model)
@@ -359,7 +359,7 @@ The model bench's I0 gives this ceiling at each corner (model, CI):
 Above the ceiling a recovery switch across Mf keeps the CSA out of
 saturation, at the cost of pulse height. In a burst of 90,000-electron events
 every 20 us (50,000 a second, ``burst`` bench, extracted, tt) the peaks
-settle 10.8% low after the fifth event. Count-rate records from Poisson
+settle 10.8% low from the seventh event on. Count-rate records from Poisson
 trains on the model are in "The channel model" (section "Count rate").
 
 Area
@@ -403,8 +403,9 @@ The big steps lie three times above the threshold and the small ones at
 half of it. The transistor channel passes this test at every corner and in
 each of 10 mismatch samples (extracted, CI). With the noise that .noise
 gives on ``shaped`` at tt, a good channel with no detector fails the test
-with a probability below 1e-100 (model, ``make records``): the small pulses
+with a probability below 1e-100 (model, ``make records`` on commit
+6d8c49d): the small pulses
 are 29 noise sigma below the threshold. With its 50 pF pixel attached the
-noise rises to 6.85 mV rms and the estimate to 3.4e-5, about 3 tests in
+noise rises to 6.85 mV rms and the estimate to 3.2e-5, about 3 tests in
 100,000. The estimate leaves out mismatch and the corners, which the
 transistor runs above cover, and noise from the tester's own levels.

@@ -70,13 +70,17 @@ carried from one corner to another.
      - tt
    * - Cf, Cpz (npz), Cin, pz stray, Cinj
      - AC currents into each port, held at its idle level
-     - 201.5 fF, 20.04, 4.50 pF, 93 fF
-   * - A0, GBW, charge loss
-     - CSA output step and rise, 50 pF
-     - 6,118, 149 MHz, 4.2%
+     - 201.5 fF, 20.04, 4.50 pF, 93 fF, 16.4 and 98.8 fF
+   * - A0, GBW
+     - AC run of out against the input current, 50 pF, fitted over the
+       shaper's band
+     - 3,506, 187 MHz
+   * - charge loss (printed, not a parameter)
+     - CSA output step, 50 pF
+     - 4.2%
    * - I0, I_sw, V_sw
      - DC sweep of ``out`` below the input (reset law)
-     - 282 pA, 26.3 mV
+     - 282 pA, 0.47 pA, 26.3 mV
    * - I_in
      - reset current at the operating point
      - 26 pA
@@ -93,6 +97,15 @@ carried from one corner to another.
      - .noise on ``shaped``, 10 Hz to 1 GHz
      - 6.85 mV, 0.93 mV
 
+The transistor CSA's open-loop gain is not one pole: its regulated cascode's
+gain falls with frequency, so the gain implied by the transimpedance is
+about 6,400 at 10 kHz and 2,200 at 400 kHz at ss, 0 C. The model's A0 and
+GBW are therefore a least-squares fit of 1/A = (1 + s tau) / A0 to the
+transimpedance from 10 kHz to 10 MHz, each frequency weighted by the energy
+of the shaped pulse there, and are lower than the gain that the step's
+charge loss alone implies (6,118 at tt). The model's charge loss on a long
+time scale is therefore higher than the transistors'.
+
 The discriminator's trip, hysteresis (5 mV), tanh width (0.2 mV) and lag
 (50 ns) are fixed values, not fits: the model's discriminator only has to
 decide at the threshold, and the transistor discriminator's hysteresis of
@@ -102,7 +115,7 @@ The bench then runs the model and the transistors on eight charges from 3,000
 to 90,000 electrons with 50 pF, and prints the largest difference of the peaks
 (``model.peak_error_pct``, at most 3% at every corner) and the model's own
 90,000-electron peak (``model.peak_mv``, 285 to 315 mV at tt). The run of
-``signoff sim signoff/maaqfe.toml model --samples 0`` on commit d462c4e gave:
+``signoff sim signoff/maaqfe.toml model --samples 0`` on commit 6d8c49d gave:
 
 .. list-table:: Model against transistors (model bench, CSA core extracted)
    :header-rows: 1
@@ -115,17 +128,17 @@ to 90,000 electrons with 50 pF, and prints the largest difference of the peaks
      - ff, 0 C
      - ff, 70 C
    * - largest difference (%)
-     - 1.57
-     - 3.92
-     - 3.14
-     - 1.25
-     - 0.85
+     - 1.66
+     - 3.29
+     - 2.96
+     - 1.51
+     - 0.70
    * - model peak, 90,000 e- (mV)
-     - 306.0
-     - 293.6
-     - 281.6
-     - 315.4
-     - 289.8
+     - 306.2
+     - 292.0
+     - 281.3
+     - 321.6
+     - 290.3
    * - transistor peak (mV)
      - 301.3
      - 288.1
@@ -133,25 +146,24 @@ to 90,000 electrons with 50 pF, and prints the largest difference of the peaks
      - 316.9
      - 291.0
    * - model peaking time (us)
-     - 1.03
-     - 1.35
-     - 1.22
-     - 0.82
+     - 0.95
+     - 1.28
+     - 1.14
      - 0.75
+     - 0.67
 
-The agreement misses its limit of 3% at ss, where the model reads high by
-1.9% at 90,000 electrons and by 3.9% at 3,000. Four fits were tried; each is
-in "Design notes" (section "Attempts on rows still missed"), and the row
-stays open with its worst figure of 3.92%. Every record below uses the tt
-fit, where the model agrees within 1.57%.
+The agreement misses its limit of 3% at ss, 0 C, where the model reads high
+by 3.3% at 3,000 electrons and by 1.4% above 50,000. Six fits were tried;
+each is in "Design notes" (section "Attempts on rows still missed"), and the
+row stays open with its worst figure of 3.29%. Every record below uses the
+tt fit, where the model agrees within 1.66%.
 
 Records
 -------
 
 ``make records`` fits the model at tt, runs the transistors' burst bench,
 and then ``scripts/model_records.tcl`` on that fit. The figures below are
-from that run on commit d462c4e, with the peak finder of commit @RECORDS@
-for the count-rate table. Every record is the model at tt, 1.2 V and 27 C,
+from its run on commit 6d8c49d. Every record is the model at tt, 1.2 V and 27 C,
 with 50 pF and 10 pA at the input unless it says otherwise.
 
 Linearity
@@ -159,8 +171,8 @@ Linearity
 
 Twenty-five charges spaced evenly in logarithm from 3,000 to 90,000
 electrons, each 200 us after the last so that it starts at rest. The largest
-deviation from the best-fit line is 0.033% of the full scale of 305.9 mV, at
-a gain of 3.399 uV per electron (21.2 mV/fC). The transistors' linearity
+deviation from the best-fit line is 0.031% of the full scale of 306.2 mV, at
+a gain of 3.402 uV per electron (21.2 mV/fC). The transistors' linearity
 bench gives 0.10% at tt on the extracted channel.
 
 Count rate
@@ -175,13 +187,83 @@ the train settles. An event counts as piled up when another lies within
 just before each event against the idle baseline, and the peak is each
 event's height above the idle baseline against an isolated event.
 
-@RATE@
+Every event is read against the level of ``shaped`` just before it, so the
+table's peak is the height that a peak-sensing ADC with a fixed baseline
+would see less the shift.
+
+.. list-table:: Poisson trains of 200 events of 90,000 e-, model at tt
+   :header-rows: 1
+   :widths: 14 10 14 14 14 14 14
+
+   * - rate (1/s)
+     - clean events
+     - mean shift (mV)
+     - largest shift (mV)
+     - mean peak
+     - least peak
+     - piled up
+   * - 1,000
+     - 179
+     - 0.03
+     - 0.72
+     - 100.3%
+     - 99.8%
+     - 0.6%
+   * - 3,000
+     - 170
+     - 0.09
+     - 0.72
+     - 100.2%
+     - 99.8%
+     - 4.4%
+   * - 10,000
+     - 157
+     - 0.24
+     - 3.78
+     - 100.0%
+     - 97.9%
+     - 7.8%
+   * - 20,000
+     - 136
+     - -0.11
+     - 12.58
+     - 99.6%
+     - 95.4%
+     - 14.4%
+   * - 30,000
+     - 136
+     - -1.86
+     - 15.83
+     - 98.8%
+     - 94.7%
+     - 15.6%
+   * - 50,000
+     - 83
+     - -3.72
+     - 15.95
+     - 98.1%
+     - 94.7%
+     - 35.0%
+   * - 100,000
+     - 48
+     - -8.69
+     - 20.34
+     - 96.7%
+     - 93.7%
+     - 47.2%
+
+Below the ceiling the clean events keep their height within 0.4% and the
+baseline within 0.3 mV on average. Past it the baseline falls (8.7 mV at
+100,000 a second) and the peaks lose up to 6%, while pile-up, not the
+ceiling, claims most events from 20,000 a second on. The model understates
+the loss above the ceiling (see the burst below).
 
 Burst against the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Thirty events of 90,000 electrons every 20 us (50,000 a second, above the
-ceiling) on the extracted channel (``burst`` bench) and on the model:
+ceiling) on the extracted channel (``burst`` bench, in the same ``make
+records`` run) and on the model:
 
 .. list-table:: Burst of 30 events every 20 us, tt
    :header-rows: 1
@@ -193,28 +275,28 @@ ceiling) on the extracted channel (``burst`` bench) and on the model:
      - difference
    * - 1
      - 301.2
-     - 306.0
-     - +1.6%
+     - 306.2
+     - +1.7%
    * - 3
      - 299.9
-     - 303.8
-     - +1.3%
+     - 304.7
+     - +1.6%
    * - 5
      - 276.1
-     - 295.8
-     - +7.1%
+     - 297.2
+     - +7.6%
    * - 7 to 30
      - 268.7
-     - 291.5
-     - +8.5%
+     - 292.1 to 292.5
+     - +8.7% to +8.8%
 
-The record fails. The first three events agree within 1.6%, as the model
+The record fails. The first three events agree within 1.7%, as the model
 bench's single events do, but from the fourth the transistors lose 10.8% of
-the peak and the model only 4.7%. In the transistors the CSA output falls
+the peak and the model only 4.6%. In the transistors the CSA output falls
 to 0.708 V, where the recovery switch across Mf carries most of the average
 current. The model's switch law comes from a DC sweep that stops short of
 that drop, so above the ceiling the model overstates the peak by up to
-8.5%. Below the ceiling the switch is off and this error does not arise.
+8.8%. Below the ceiling the switch is off and this error does not arise.
 
 False-fail rate of the self-test
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -241,28 +323,32 @@ during the 640 us of counting.
      - estimate
    * - tester, no detector
      - 0.93 mV
-     - 171.5 mV
-     - 27.1 mV
+     - 170.8 mV
+     - 27.2 mV
      - 0 of 30
      - below 1e-100
    * - 50 pF pixel attached
      - 6.85 mV
-     - 142.0 mV
-     - 30.8 mV
+     - 141.9 mV
+     - 30.9 mV
      - 0 of 30
-     - 3.4e-5
+     - 3.2e-5
    * - that noise tripled
      - 20.5 mV
-     - 138.7 mV
-     - 29.0 mV
-     - 24 of 30
+     - 138.6 mV
+     - 29.1 mV
+     - 23 of 30
      - 0.79
 
 The margins are the smallest over the runs of the noiseless pulse peaks
 above (big) or below (small) the threshold. In the tripled case, where
-failures are frequent, the count (0.80) agrees with the estimate (0.79), which
-supports the estimate in the other two. A good channel on the tester, with no
+failures are frequent, the count (23 of 30, 0.77) agrees with the estimate
+(0.79), which supports the estimate in the other two. A good channel on the tester, with no
 detector, fails the self-test from its own noise with a probability below
 1e-100; the small pulses, at 29 noise sigma below the threshold, set it.
 With the pixel attached the small pulses are 4.5 sigma below the threshold,
 and about 3 tests in 100,000 would fail.
+
+The estimate is the model's at tt alone. It leaves out mismatch, which
+the transistor self-test covers with 10 samples, and any noise that the
+tester's own levels add.

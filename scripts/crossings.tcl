@@ -3,6 +3,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source [file join $root scripts pipes.tcl]
 
 set config_file signoff/maaqfe.toml
 set limits_file signoff/maaqfe.limits.toml
@@ -401,15 +402,7 @@ proc collect {channel bench corner} {
     if {![eof $channel]} return
 
     fconfigure $channel -blocking 1
-    set status 0
-    if {[catch {close $channel} message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set status [lindex $code 2]
-        } else {
-            set status "[lindex $code 0] ($message)"
-        }
-    }
+    set status [pipes::close_status $channel]
     set text $output($channel)
     set seconds [expr {[clock seconds] - $started($channel)}]
     unset output($channel) started($channel)

@@ -20,31 +20,12 @@ foreach tool {iverilog vvp openvaf ngspice} {
     if {[auto_execok $tool] eq ""} { fail "$tool is not on the path" }
 }
 
-# Run a command, echo its output with the testbench's figures reworded, and return
-# its exit status and output
+source [file join $root scripts pipes.tcl]
+
 # The testbench's own "failures = N" lines must not reach sign-off, which would
 # judge them beside the bench's total.
 proc run_streamed {command} {
-    set output {}
-    set pipe [open |[concat $command {2>@1}] r]
-    while {[gets $pipe line] >= 0} {
-        lappend output $line
-        regsub {^FATAL: } $line {testbench stopped: } line
-        regsub {^(\w+) = } $line {testbench \1: } line
-        puts "  $line"
-        flush stdout
-    }
-    set status 0
-    if {[catch {close $pipe} message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set status [lindex $code 2]
-        } else {
-            puts "  command ended abnormally: $message"
-            set status 1
-        }
-    }
-    return [list $status $output]
+    return [pipes::streamed $command "  " {{^FATAL: } {testbench stopped: } {^(\w+) = } {testbench \1: }}]
 }
 
 # Compile and run the Icarus testbench

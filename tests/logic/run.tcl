@@ -6,29 +6,12 @@ set build_dir [file join $root build logic]
 set image [file join $build_dir selftest_seq_tb.vvp]
 file mkdir $build_dir
 
-# Run a command, echo its output, and return its exit status and output
+source [file join $root scripts pipes.tcl]
+
 # The testbench's $fatal line is reworded so that sign-off reads the figures
 # above it rather than an error of the simulator.
 proc run_streamed {command} {
-    set output {}
-    set pipe [open |[concat $command {2>@1}] r]
-    while {[gets $pipe line] >= 0} {
-        regsub {^FATAL: } $line {testbench stopped: } line
-        puts $line
-        flush stdout
-        lappend output $line
-    }
-    set status 0
-    if {[catch {close $pipe} message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set status [lindex $code 2]
-        } else {
-            puts "command ended abnormally: $message"
-            set status 1
-        }
-    }
-    return [list $status $output]
+    return [pipes::streamed $command "" {{^FATAL: } {testbench stopped: }}]
 }
 
 # Compile the testbench
