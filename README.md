@@ -113,7 +113,7 @@ netlists. It agrees with the transistors within 1.66% at tt, 1.51% at ff,
 0 C and 0.70% at ff, 70 C, and 2.96% at ss, 70 C, but reads high by up to
 3.29% at ss, 0 C against a limit of 3%. Six fits are recorded in "Design
 notes"; the row stays open in `signoff/pending` with that figure, and it is
-the only open row.
+the only open row of the specification.
 
 The sequencer goes through the kit's stock OpenROAD flow with sg13g2_stdcell
 (`make flow`, `flow/`) at the tester clock of 1 MHz (1,000 ns), with 10% of
@@ -124,11 +124,14 @@ counted) in a core of 87.8 by 86.9 um.
 Four planted faults are [[fault]] entries in `signoff/maaqfe.toml` and
 `signoff/csa_core.toml`, each a patch in `tests/faults/` that the sign-off
 applies to a copy: C2 drawn with four units instead of three (caught by the
-shaped peak, the peaking time and the model's own peak), the start-up kick's
+shaped peak and the model's own peak), the start-up kick's
 gate on the wrong net in the reference (caught by the supply power and the
 reference-current band), the hit counter counting both edges (caught by the
 logic bench), and one feedback-capacitor unit without its via (caught by
-LVS). The user's guide with the pin table, the tester procedure and the area
+LVS). The C2 slip was also aimed at the peaking time, but on the extracted
+channel it moves the peaking time at tt only to 1.093 us, inside its row of
+0.9 to 1.1 us, so that entry stays in `signoff/pending` as a listed miss.
+The user's guide with the pin table, the tester procedure and the area
 is "maaqfe datasheet" (`doc/datasheet.rst`).
 
 @CITIME@
