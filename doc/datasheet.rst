@@ -13,12 +13,15 @@ without a detector. The channel draws 75 uW at 1.2 V and needs no trim.
 .. image:: pulse_corners.png
    :width: 80%
 
+The shaped pulse for 90,000 electrons from the 50 pF pixel at the five
+corners (extracted, ``make curves`` on commit 344e121, see "Main curves").
+
 Every figure here is tagged with the netlist that gave it. "Extracted" is
 the whole channel with the CSA core as Magic extracts it from the drawn
 layout (capacitance only) and the other blocks as schematics with estimated
 wire loads. "Model" is the Verilog-A model of the channel fitted at the same
 corner. "CI" is the sign-off run that CI makes on every landing
-(``signoff run signoff/maaqfe.toml``), on commit @CI@. The corners are tt
+(``signoff run signoff/maaqfe.toml``), on commit cc0b154. The corners are tt
 (1.2 V, 27 C), ss at 0 C and 70 C (1.08 V) and ff at 0 C and 70 C (1.32 V).
 The ENC is an estimate from ngspice's .noise, since ngspice's devices are
 silent in transient.
@@ -165,12 +168,12 @@ the project's. Worst corner is given where a row holds at every corner.
    * - shaper phase margin
      - 103.7 deg
      - 101.9 (ss, 0 C)
-     - at least 60 (own)
+     - at least 60
      - extracted, CI (shaper_loop)
    * - reference current after start-up
      - 1.00 uA
      - 0.82 (ss, 0 C), 1.29 (ff, 70 C)
-     - 0.78 to 1.35 uA (own)
+     - at least 0.25 uA, and 0.78 to 1.35 uA (own)
      - extracted, CI (startup)
    * - supply power, logic idle
      - 75.3 uW
@@ -365,8 +368,12 @@ trains on the model are in "The channel model" (section "Count rate").
 Area
 ----
 
-The CSA core is drawn: 194.7 by 101.3 um, 19,717 um2 (KLayout DRC and LVS
-clean in ``signoff run signoff/csa_core.toml``). It holds the input array,
+.. image:: layout.png
+   :width: 100%
+
+The CSA core is drawn (``make gds``, picture by ``make layout_png``): 194.7
+by 101.3 um, 19,717 um2, clean in DRC and LVS in ``signoff run
+signoff/csa_core.toml``. It holds the input array,
 the cascodes, Cf, Mf, Mpz, Cpz and both injection capacitors. The other
 blocks are not drawn. ``make area`` (``scripts/area_estimate.tcl``) sums
 their device footprints from the netlists (13,900 um2) and scales them by

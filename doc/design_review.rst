@@ -59,11 +59,16 @@ row says otherwise.
        linear-resistor model would not show.
      - count-rate records; no binding row
      - I0 is 190 to 330 pA over the corners (about 250 pA at tt), which puts
-       the ceiling near 17,000 full-scale events a second. The model and its
-       count-rate records are not built yet.
-     - Not shown yet: the model bench and its count-rate target are listed in
-       signoff/pending. I0 was measured outside CI on a device equal to Mf
-       (245 pA at tt, schematic).
+       the ceiling near 17,000 full-scale events a second. The model takes Mf
+       and Mpz by the subthreshold law, with I0 from a DC sweep of the drawn
+       reset at each corner, and the datasheet states the ceiling.
+     - model bench (CI run): I0 282 pA at tt, 220 to 397 pA over the
+       corners, a ceiling of 15,300 to 27,500 full-scale events a second.
+       ``make records`` (commit 6d8c49d): Poisson trains from 1,000 to
+       100,000 a second on the model, and a burst of 30 events every 20 us
+       against the extracted channel, where the model stays within 1.7% for
+       three events and then reads up to 8.8% high (recorded as a failure
+       in "The channel model").
    * - 6
      - M1's source is on VDD while a 50 pF detector held to VSS holds the
        input, so a supply fall of 64 uV puts a 20,000-electron charge through
@@ -124,8 +129,10 @@ other leaves schematic) unless the row says otherwise.
        The fault to plant is the kick's gate on arm instead of sense, which
        raises the current to 2.4 uA.
      - startup: 1.00 uA at tt, 0.82 uA at ss, 0 C to 1.29 uA at ff, 70 C (extracted core, CI run); rows reference_current_low and
-       reference_current_high (0.78 to 1.35 uA). The fault is listed in
-       signoff/pending.
+       reference_current_high (0.78 to 1.35 uA). The planted faults
+       bias_kick_gate_power and bias_kick_gate_reference fail supply_power
+       (179.8 uW at tt) and reference_current_high (1.84 to 3.13 uA) in the
+       CI run.
    * - 11
      - ENC 2,280 electrons at tt against the 2,000 goal.
      - stretch goal missed
@@ -143,8 +150,14 @@ other leaves schematic) unless the row says otherwise.
      - C2 drawn with 4 units moves the charge gain only to 18.4 mV/fC, inside
        its band, so the planned shaper fault would be caught by chance.
      - an uncatchable planted fault
-     - Aim the fault at output_peak_typical and peaking_time_typical at tt.
-     - Not shown yet: the fault is listed in signoff/pending.
+     - Aim the fault at output_peak_typical and peaking_time_typical at tt,
+       and at the model's own 90,000-electron peak (row model_peak_typical,
+       285 to 315 mV at tt).
+     - CI run: shaper_c2_peak fails output_peak_typical (269.2 mV) and
+       shaper_c2_model fails model_peak_typical (273.6 mV). On the extracted
+       channel the peaking time moves only to 1.093 us, inside its 1.1 us
+       ceiling, so shaper_c2_peaking is not caught and stays in
+       signoff/pending as a listed miss.
    * - 14
      - The planned start-up slips are not caught (case 10).
      - an uncatchable planted fault
@@ -163,5 +176,5 @@ other leaves schematic) unless the row says otherwise.
        benches, and CI would pass 30 minutes.
      - CI time
      - Budget CI from measured run times; merge fingers only if needed.
-     - The whole CI run took 1,033 s (17.2 minutes) on 8 cores on a clean clone, with one device for each finger. A merged netlist was tried and dropped, because the kit's
+     - The whole CI run took 1,450 s (24.2 minutes) on 8 cores on a clean clone of commit cc0b154, with one device for each finger and with the model, logic, flow and fault runs. A merged netlist was tried and dropped, because the kit's
        model gives a merged device less gate capacitance (design notes).
