@@ -324,7 +324,7 @@ Baseline drift
 --------------
 
 The shaped baseline follows the temperature at 1.30 mV/K and the supply at
-0.87 V/V at tt (``make drift``, extracted, outside CI: 0.391, 0.425 and
+0.87 V/V at tt (``make drift`` on commit 986ff30, extracted, outside CI: 0.391, 0.425 and
 0.482 V at 0, 27 and 70 C, and 0.322, 0.425 and 0.530 V at 1.08, 1.2 and
 1.32 V). A 10 K change moves it by 13 mV, about 3,900 electrons, so set the
 threshold from the baseline measured at the temperature and supply of use.

@@ -374,44 +374,23 @@ foreach bench $benches {
     }
 }
 set total [llength $queue]
-set running 0
 set finished 0
 set results {}
 
-proc launch {} {
-    global queue running runs crossings_file output started
-    lassign [lindex $queue 0] bench corner
-    set queue [lrange $queue 1 end]
-    set folder $runs/$bench/$corner
-    file mkdir [file dirname $folder]
-    set command [list signoff sim $crossings_file $bench --corner $corner --samples 0 -j 1 \
-        --out $folder]
-    set channel [open "|$command 2>@1" r]
-    fconfigure $channel -blocking 0
-    set output($channel) ""
-    set started($channel) [clock seconds]
-    fileevent $channel readable [list collect $channel $bench $corner]
-    incr running
-    say "start $bench at $corner ([llength $queue] waiting)"
+proc started_run {run waiting} {
+    lassign $run bench corner
+    say "start $bench at $corner ($waiting waiting)"
 }
 
-# Reads the run's output as it comes, and on its end records the outcome
-proc collect {channel bench corner} {
-    global output started running finished total results runs queue parallel done
-    append output($channel) [read $channel]
-    if {![eof $channel]} return
-
-    fconfigure $channel -blocking 1
-    set status [pipes::close_status $channel]
-    set text $output($channel)
-    set seconds [expr {[clock seconds] - $started($channel)}]
-    unset output($channel) started($channel)
+# Record the outcome of a run that has ended
+proc finished_run {run status text seconds} {
+    global finished total results runs
+    lassign $run bench corner
     file mkdir $runs/$bench/$corner
     write_text $runs/$bench/$corner/signoff.log $text
 
     set outcome [outcome $bench $corner $status $text $runs/$bench/$corner]
     dict set results $bench $corner $outcome
-    incr running -1
     incr finished
     if {[dict get $outcome failed] ne ""} {
         set reason [dict get $outcome failed]
@@ -419,9 +398,6 @@ proc collect {channel bench corner} {
     } else {
         say "$bench at $corner ran in $seconds s ($finished of $total)"
     }
-
-    while {$running < $parallel && [llength $queue] > 0} { launch }
-    if {$running == 0} { set done 1 }
 }
 
 # Sorts signoff's output into figures, its messages on the run, row lines and the rest.
@@ -476,8 +452,17 @@ proc outcome {bench corner status text folder} {
 }
 
 set run_start [clock seconds]
-while {$running < $parallel && [llength $queue] > 0} { launch }
-vwait done
+set jobs {}
+foreach run $queue {
+    lassign $run bench corner
+    file mkdir [file dirname $runs/$bench/$corner]
+    lappend jobs [list $run [list signoff sim $crossings_file $bench --corner $corner \
+        --samples 0 -j 1 --out $runs/$bench/$corner]]
+}
+set runner_errors [pipes::run_all $jobs $parallel finished_run started_run]
+if {[llength $runner_errors] > 0} {
+    stop "[llength $runner_errors] runs could not be recorded: [join $runner_errors {; }]"
+}
 set run_seconds [expr {[clock seconds] - $run_start}]
 
 set digests_after [input_digests]

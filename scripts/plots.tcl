@@ -79,41 +79,21 @@ foreach corner $corners {
 set runs $queue
 set total [llength $queue]
 set parallel 2
-set running 0
 set finished 0
 set failed {}
 array set seconds {}
 
-proc launch {} {
-    global queue running config_file output started
-    lassign [lindex $queue 0] bench corner
-    set queue [lrange $queue 1 end]
-    file mkdir [run_out $bench $corner]
-    set command [list signoff sim $config_file $bench --corner $corner --samples 0 -j 1 \
-        --out [run_out $bench $corner]]
-    set channel [open "|$command 2>@1" r]
-    fconfigure $channel -blocking 0
-    set output($channel) ""
-    set started($channel) [clock seconds]
-    fileevent $channel readable [list collect $channel $bench $corner]
-    incr running
-    say "start $bench at $corner ([llength $queue] waiting)"
+proc started_run {run waiting} {
+    lassign $run bench corner
+    say "start $bench at $corner ($waiting waiting)"
 }
 
-# Collects a run's output, and at its end judges it
-proc collect {channel bench corner} {
-    global output started running finished total failed seconds queue parallel done
-    append output($channel) [read $channel]
-    if {![eof $channel]} return
-
-    fconfigure $channel -blocking 1
-    set status [pipes::close_status $channel]
-    set text $output($channel)
-    set elapsed [expr {[clock seconds] - $started($channel)}]
-    unset output($channel) started($channel)
+# Judge a run that has ended
+proc finished_run {run status text elapsed} {
+    global finished total failed seconds
+    lassign $run bench corner
     write_text [run_out $bench $corner]/signoff.log $text
     set seconds($bench,$corner) $elapsed
-    incr running -1
     incr finished
 
     set problem [run_problem $bench $corner $status $text]
@@ -123,9 +103,6 @@ proc collect {channel bench corner} {
     } else {
         say "$bench at $corner ran in $elapsed s ($finished of $total)"
     }
-
-    while {$running < $parallel && [llength $queue] > 0} { launch }
-    if {$running == 0} { set done 1 }
 }
 
 # Returns why a run can't be used, or nothing. signoff sim exits 1 when it prints a row
@@ -160,8 +137,16 @@ if {$replot} {
     say "drawing from the runs already in $out"
 } else {
     set run_start [clock seconds]
-    while {$running < $parallel && [llength $queue] > 0} { launch }
-    vwait done
+    set jobs {}
+    foreach run $queue {
+        lassign $run bench corner
+        file mkdir [run_out $bench $corner]
+        lappend jobs [list $run [list signoff sim $config_file $bench --corner $corner \
+            --samples 0 -j 1 --out [run_out $bench $corner]]]
+    }
+    foreach error [pipes::run_all $jobs $parallel finished_run started_run] {
+        lappend failed $error
+    }
     say "$total runs in [expr {[clock seconds] - $run_start}] s, [llength $failed] failed"
 }
 

@@ -95,8 +95,8 @@ pulse benches; the self-test ran 10 samples and counted 10 and 0 in each):
 | undershoot | 0 | 0.25% FS | | at most 2% |
 
 The shaped baseline follows the supply and the temperature, so a threshold
-that the tester sets drifts with it. At tt (`make drift`, extracted, outside
-CI) the baseline reads 0.391, 0.425 and 0.482 V at 0, 27 and 70 C, that is
+that the tester sets drifts with it. At tt (`make drift` on commit 986ff30,
+extracted, outside CI) the baseline reads 0.391, 0.425 and 0.482 V at 0, 27 and 70 C, that is
 1.30 mV/K, and 0.322, 0.425 and 0.530 V at 1.08, 1.2 and 1.32 V, that is
 0.87 V/V (870 mV/V). A 10 K change moves it 13 mV, about 3,900 electrons or
 a fifth of the 20,000-electron threshold, so the tester sets the threshold
