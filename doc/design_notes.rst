@@ -469,13 +469,17 @@ moves it: one-off runs of the model bench's decks at ss, 0 C outside CI,
 with the CSA's internal nodes brought out to ports in a scratch copy of the
 model, changed the open-loop gain, the bandwidth, an output resistance, a
 doublet in the open-loop gain and a slope factor in the reset law, and each
-moved the small and large charges together. The same runs put 1.2 points of
-the difference in the CSA's output and 0.7 in the shaper, while the
-follower's law agrees with the transistors within 0.2% at both charges. A
-model that meets the row at ss would need the CSA's small-signal response
-at the low baseline of ss (0.20 V at 0 C) in more detail than one pole and
-the reset law give, and it is left open with its best figure, 3.29% at
-ss, 0 C.
+moved the small and large charges together. With the fit of attempt 4, the
+same runs put 1.2 points of the difference between the two charges in the
+CSA's output and 0.7 in the shaper, while the follower's law agrees with
+the transistors within 0.2% at both charges. In the shaper, the gain
+stage's output over its input at the pulse's peak is 115 for 3,000
+electrons and 130 for 90,000 at ss, 0 C, against 124 and 128.5 from the DC
+steps, which the model's single stage gain does not follow. A model that
+meets the row at ss would need the small-signal response of the CSA and of
+the shaper's stage at the low baseline of ss (0.20 V at 0 C) in more detail
+than one pole, one stage gain and the reset law give. The row is left open
+with its best figure, 3.29% at ss, 0 C.
 
 Budgets against the first cut
 -----------------------------
