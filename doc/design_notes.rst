@@ -345,7 +345,7 @@ specification binds at tt only:
      - none
 
 The channel model and the logic
-------------------------------
+-------------------------------
 
 Figures here are the model bench's (``signoff sim signoff/maaqfe.toml model``),
 fitted on the channel with the CSA core extracted and the other leaves
