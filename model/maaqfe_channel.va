@@ -13,9 +13,9 @@ module maaqfe_channel(vdd, vddd, vss, in, shaped, hit, vth, test_level, inj_smal
 
     // CSA
     parameter real cf = 201.5e-15 from (0:inf);        // feedback capacitance (Cf)
-    parameter real cin = 4.50e-12 from [0:inf);        // capacitance at the input with the detector removed
-    parameter real a0 = 3506 from (0:inf);             // open-loop gain in the shaper's band
-    parameter real gbw = 187e6 from (0:inf);           // gain-bandwidth product, Hz
+    parameter real cin = 4.18e-12 from [0:inf);        // amplifier's own input capacitance
+    parameter real a0 = 3493 from (0:inf);             // open-loop gain in the shaper's band
+    parameter real gbw = 186.5e6 from (0:inf);         // gain-bandwidth product, Hz
     parameter real vsg = 0.301 from (0:inf);           // input level below VDD
     parameter real out_min = 0.05 from [0:inf);        // lowest CSA output above VSS
     parameter real input_current = 26e-12;             // drawn from the input by the input device

@@ -148,6 +148,11 @@ foreach name {cf cpz cin_total cinj_small cinj_big cpz_node} {
     if {[set $name] <= 0} { error "model bench: $name is not positive" }
 }
 set npz [expr {$cpz / $cf}]
+
+# The input port's current also flows through Cf and both injection capacitors, which
+# the model carries on their own
+set cin [expr {$cin_total - $cf - $cinj_small - $cinj_big}]
+if {$cin <= 0} { error "model bench: the input has $cin F besides Cf and Cinj" }
 set cpz_stray [expr {$cpz_node - $cpz}]
 if {$cpz_stray < 0} { error "model bench: pz has $cpz_stray F to ground" }
 
@@ -255,6 +260,7 @@ set t90 [crossing $channel_times $out $t_event [expr {$out_rest - 0.9 * $out_ste
 set rise_tau [expr {($t90 - $t10) / log(9.0)}]
 
 # Open-loop gain from the charge loss, gain-bandwidth from the rise
+# total_capacitance is all that the input sees, Cf included
 set total_capacitance [expr {$detector + $cin_total}]
 set inverse_gain [expr {$out_step / $full_charge}]
 set inverse_gain [expr {1.0 / $inverse_gain}]
@@ -270,8 +276,9 @@ set charge_loss_pct [expr {(1.0 - $cf / $inverse_gain) * 100.0}]
 # pole is fitted to the transimpedance Z = out / I_in over the band, weighted by the
 # energy of the shaped pulse at each frequency, |tau1 / ((1 + s tau1)(1 + s tau2))|^2
 # per unit frequency:
-# 1 / A = (-1 / Z - (s Cf + g_f)) / (s (Cf + C_in + C_det) + g_f) = 1 / A0 + s tau / A0,
-# with g_f Mf's conductance at its idle current.
+# 1 / A = (-1 / Z - (s Cf + g_f)) / (s C_total + g_f) = 1 / A0 + s tau / A0, with C_total
+# all that the input sees (Cf, Cinj, the amplifier's own and the detector) and g_f
+# Mf's conductance at its idle current.
 set pi [expr {acos(-1)}]
 set transimpedance [measure::read_table [file join $dir csa_ac.dat]]
 set g_f [expr {($i0 - ($leakage - $input_current)) / $thermal_voltage}]
@@ -286,7 +293,7 @@ foreach frequency [measure::column $transimpedance frequency] z_re [measure::col
     if {$z_squared <= 0} { error "model bench: no CSA transimpedance at $frequency Hz" }
     set numerator_re [expr {-$z_re / $z_squared - $g_f}]
     set numerator_im [expr {$z_im / $z_squared - $omega * $cf}]
-    set denominator_im [expr {$omega * ($cf + $total_capacitance)}]
+    set denominator_im [expr {$omega * $total_capacitance}]
     set denominator_squared [expr {$g_f ** 2 + $denominator_im ** 2}]
     set inverse_re [expr {($numerator_re * $g_f + $numerator_im * $denominator_im) / $denominator_squared}]
     set inverse_im [expr {($numerator_im * $g_f - $numerator_re * $denominator_im) / $denominator_squared}]
@@ -315,7 +322,7 @@ set noise_density [measure::value_at [measure::column $spectrum frequency] \
 
 # Parameters of the model at this corner
 set parameters [dict create \
-    cf $cf cin $cin_total a0 $a0 gbw $gbw vsg $vsg input_current $input_current i0 $i0 isw $isw vsw $vsw npz $npz cpz_stray $cpz_stray \
+    cf $cf cin $cin a0 $a0 gbw $gbw vsg $vsg input_current $input_current i0 $i0 isw $isw vsw $vsw npz $npz cpz_stray $cpz_stray \
     r1 $r1 r2 $r2 c2 $c2 stage_gain $stage_gain vg_offset $vg_offset \
     follower_low $follower_low follower_high $follower_high follower_knee $follower_knee baseline $baseline \
     cinj_small $cinj_small cinj_big $cinj_big]
@@ -352,7 +359,7 @@ measure::figure cf_ff [expr {$cf * 1e15}]
 measure::figure cpz_pf [expr {$cpz * 1e12}]
 measure::figure pole_zero_ratio $npz
 measure::figure cpz_stray_ff [expr {$cpz_stray * 1e15}]
-measure::figure input_capacitance_pf [expr {$cin_total * 1e12}]
+measure::figure input_capacitance_pf [expr {$cin * 1e12}]
 measure::figure open_loop_gain $a0
 measure::figure open_loop_gain_step $a0_step
 measure::figure gbw_step_mhz [expr {$gbw_step * 1e-6}]
