@@ -87,7 +87,7 @@ Pins
      - analog in
      - Level to which the injection plates step. At 0.1 V the small
        capacitor (16.4 fF) injects 10,240 electrons and the big one (six
-       units) 61,400.
+       units) 61,700.
    * - test_clk
      - logic in
      - Tester clock, 1 MHz.
@@ -206,12 +206,12 @@ the project's. Worst corner is given where a row holds at every corner.
      - 2.5 to 10 mV (own)
      - extracted, CI (offsets)
    * - model against transistors, shaper peak
-     - 1.66%
-     - 3.29% (ss, 0 C), missed
+     - 1.69%
+     - 3.31% (ss, 0 C), missed
      - at most 3%
      - model, CI (model)
    * - model's own peak, 90,000 e-
-     - 306.2 mV
+     - 306.4 mV
      -
      - 285 to 315 mV at tt (own)
      - model, CI (model)
@@ -411,7 +411,7 @@ half of it. The transistor channel passes this test at every corner and in
 each of 10 mismatch samples (extracted, CI). With the noise that .noise
 gives on ``shaped`` at tt, a good channel with no detector fails the test
 with a probability below 1e-100 (model, ``make records`` on commit
-6d8c49d): the small pulses
+6c961a5): the small pulses
 are 29 noise sigma below the threshold. With its 50 pF pixel attached the
 noise rises to 6.85 mV rms and the estimate to 3.2e-5, about 3 tests in
 100,000. The estimate leaves out mismatch and the corners, which the

@@ -460,10 +460,14 @@ model's shaper peak from the transistors' over eight charges from 3,000 to
 6. The same AC run fitted over the whole band, each frequency weighted by
    the shaped pulse's energy there: 3.29% at ss, 0 C and 2.96% at ss, 70 C,
    1.66% at tt, 1.51% at ff, 0 C and 0.70% at ff, 70 C. This is the model
-   as committed. Taking the gain from the band and the bandwidth from the
+   as committed. A review then found that the model's own input
+   capacitance still held Cf and both injection capacitors, which the model
+   also carries on their own; with that corrected the figures are 3.31% at
+   ss, 0 C, 2.997% at ss, 70 C, 1.69% at tt, 1.55% at ff, 0 C and 0.75% at
+   ff, 70 C. Taking the gain from the band and the bandwidth from the
    step instead gave 1.85% at ss, 0 C but 6.09% at ff, 70 C.
 
-The error left at ss grows as the charge falls (at ss, 0 C, +3.29% at
+The error left at ss grows as the charge falls (at ss, 0 C, +3.31% at
 3,000 electrons and +1.4% above 50,000), and none of the CSA's parameters
 moves it: one-off runs of the model bench's decks at ss, 0 C outside CI,
 with the CSA's internal nodes brought out to ports in a scratch copy of the
@@ -475,11 +479,20 @@ CSA's output and 0.7 in the shaper, while the follower's law agrees with
 the transistors within 0.2% at both charges. In the shaper, the gain
 stage's output over its input at the pulse's peak is 115 for 3,000
 electrons and 130 for 90,000 at ss, 0 C, against 124 and 128.5 from the DC
-steps, which the model's single stage gain does not follow. A model that
-meets the row at ss would need the small-signal response of the CSA and of
-the shaper's stage at the low baseline of ss (0.20 V at 0 C) in more detail
-than one pole, one stage gain and the reset law give. The row is left open
-with its best figure, 3.29% at ss, 0 C.
+steps, which the model's single stage gain does not follow. The shapes
+differ as well: the model's pulse is narrower at every corner. 2.5 us after
+the event the transistors' shaped output still holds 0.734 of its peak for
+3,000 electrons and 0.717 for 90,000 at ss, 0 C, the model's 0.666 and 0.667
+(at tt 0.431 against 0.382). The transistors' extra width, and its growth at
+small charge, arise between pz and ga (0.729 against 0.714 at ga, while pz
+holds 0.188 for both), whereas the shaper's step responses give nearly the
+same tau2 for 10 mV and 180 mV at ga (1.151 and 1.145 us). A model that
+meets the row at ss would need the CSA's frequency-dependent gain, which
+the AC run shows, and the shaper stage's small-signal response at the low
+baseline of ss (0.20 V at 0 C), in more detail than one pole, one stage gain
+and one tau2 give. The row is left open with its best figure, 3.31% at ss,
+0 C (after the input-capacitance correction of the review, which moved it
+from 3.29%).
 
 Budgets against the first cut
 -----------------------------

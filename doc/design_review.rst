@@ -64,10 +64,10 @@ row says otherwise.
        reset at each corner, and the datasheet states the ceiling.
      - model bench (CI run): I0 282 pA at tt, 220 to 397 pA over the
        corners, a ceiling of 15,300 to 27,500 full-scale events a second.
-       ``make records`` (commit 6d8c49d): Poisson trains from 1,000 to
+       ``make records`` (commit 6c961a5): Poisson trains from 1,000 to
        100,000 a second on the model, and a burst of 30 events every 20 us
        against the extracted channel, where the model stays within 1.7% for
-       three events and then reads up to 8.8% high (recorded as a failure
+       three events and then reads up to 8.9% high (recorded as a failure
        in "The channel model").
    * - 6
      - M1's source is on VDD while a 50 pF detector held to VSS holds the

@@ -70,11 +70,11 @@ carried from one corner to another.
      - tt
    * - Cf, Cpz (npz), Cin, pz stray, Cinj
      - AC currents into each port, held at its idle level
-     - 201.5 fF, 20.04, 4.50 pF, 93 fF, 16.4 and 98.8 fF
+     - 201.5 fF, 20.04, 4.18 pF, 93 fF, 16.4 and 98.8 fF
    * - A0, GBW
      - AC run of out against the input current, 50 pF, fitted over the
        shaper's band
-     - 3,506, 187 MHz
+     - 3,493, 187 MHz
    * - charge loss (printed, not a parameter)
      - CSA output step, 50 pF
      - 4.2%
@@ -115,7 +115,7 @@ The bench then runs the model and the transistors on eight charges from 3,000
 to 90,000 electrons with 50 pF, and prints the largest difference of the peaks
 (``model.peak_error_pct``, at most 3% at every corner) and the model's own
 90,000-electron peak (``model.peak_mv``, 285 to 315 mV at tt). The run of
-``signoff sim signoff/maaqfe.toml model --samples 0`` on commit 6d8c49d gave:
+``signoff sim signoff/maaqfe.toml model --samples 0`` on commit 6c961a5 gave:
 
 .. list-table:: Model against transistors (model bench, CSA core extracted)
    :header-rows: 1
@@ -128,17 +128,17 @@ to 90,000 electrons with 50 pF, and prints the largest difference of the peaks
      - ff, 0 C
      - ff, 70 C
    * - largest difference (%)
-     - 1.66
-     - 3.29
-     - 2.96
-     - 1.51
-     - 0.70
+     - 1.69
+     - 3.31
+     - 2.997
+     - 1.55
+     - 0.75
    * - model peak, 90,000 e- (mV)
-     - 306.2
-     - 292.0
-     - 281.3
-     - 321.6
-     - 290.3
+     - 306.4
+     - 292.1
+     - 281.4
+     - 321.8
+     - 290.4
    * - transistor peak (mV)
      - 301.3
      - 288.1
@@ -155,15 +155,15 @@ to 90,000 electrons with 50 pF, and prints the largest difference of the peaks
 The agreement misses its limit of 3% at ss, 0 C, where the model reads high
 by 3.3% at 3,000 electrons and by 1.4% above 50,000. Six fits were tried;
 each is in "Design notes" (section "Attempts on rows still missed"), and the
-row stays open with its worst figure of 3.29%. Every record below uses the
-tt fit, where the model agrees within 1.66%.
+row stays open with its worst figure of 3.31%. Every record below uses the
+tt fit, where the model agrees within 1.69%.
 
 Records
 -------
 
 ``make records`` fits the model at tt, runs the transistors' burst bench,
 and then ``scripts/model_records.tcl`` on that fit. The figures below are
-from its run on commit 6d8c49d. Every record is the model at tt, 1.2 V and 27 C,
+from its run on commit 6c961a5. Every record is the model at tt, 1.2 V and 27 C,
 with 50 pF and 10 pA at the input unless it says otherwise.
 
 Linearity
@@ -171,8 +171,8 @@ Linearity
 
 Twenty-five charges spaced evenly in logarithm from 3,000 to 90,000
 electrons, each 200 us after the last so that it starts at rest. The largest
-deviation from the best-fit line is 0.031% of the full scale of 306.2 mV, at
-a gain of 3.402 uV per electron (21.2 mV/fC). The transistors' linearity
+deviation from the best-fit line is 0.031% of the full scale of 306.4 mV, at
+a gain of 3.403 uV per electron (21.2 mV/fC). The transistors' linearity
 bench gives 0.10% at tt on the extracted channel.
 
 Count rate
@@ -226,7 +226,7 @@ would see less the shift.
    * - 20,000
      - 136
      - -0.11
-     - 12.58
+     - 12.59
      - 99.6%
      - 95.4%
      - 14.4%
@@ -275,19 +275,19 @@ records`` run) and on the model:
      - difference
    * - 1
      - 301.2
-     - 306.2
+     - 306.4
      - +1.7%
    * - 3
      - 299.9
-     - 304.7
-     - +1.6%
+     - 304.8
+     - +1.7%
    * - 5
      - 276.1
-     - 297.2
-     - +7.6%
+     - 297.3
+     - +7.7%
    * - 7 to 30
      - 268.7
-     - 292.1 to 292.5
+     - 292.2 to 292.6
      - +8.7% to +8.8%
 
 The record fails. The first three events agree within 1.7%, as the model
@@ -296,7 +296,7 @@ the peak and the model only 4.6%. In the transistors the CSA output falls
 to 0.708 V, where the recovery switch across Mf carries most of the average
 current. The model's switch law comes from a DC sweep that stops short of
 that drop, so above the ceiling the model overstates the peak by up to
-8.8%. Below the ceiling the switch is off and this error does not arise.
+8.9%. Below the ceiling the switch is off and this error does not arise.
 
 False-fail rate of the self-test
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -323,13 +323,13 @@ during the 640 us of counting.
      - estimate
    * - tester, no detector
      - 0.93 mV
-     - 170.8 mV
+     - 170.9 mV
      - 27.2 mV
      - 0 of 30
      - below 1e-100
    * - 50 pF pixel attached
      - 6.85 mV
-     - 141.9 mV
+     - 142.0 mV
      - 30.9 mV
      - 0 of 30
      - 3.2e-5

@@ -70,8 +70,8 @@ figure is trimmed.
 | discriminator hysteresis at the threshold in use | offsets | extracted | 5.3 mV | 3.8 mV (ff, 70 C) | 2.5 to 10 mV (own row) |
 | CSA core area | drc, lvs (csa_core.toml) | layout | 19,717 um2 (194.7 by 101.3 um) | | |
 | CSA core wiring capacitance | pex (csa_core.toml) | layout | 872 fF | | |
-| model's shaper peak against the transistors', 3,000 to 90,000 e- | model | model fitted on extracted | 1.66% | 3.29% (ss, 0 C), missed | at most 3% |
-| model's own peak, 90,000 e- | model | model | 306.2 mV | | 285 to 315 mV at tt (own row) |
+| model's shaper peak against the transistors', 3,000 to 90,000 e- | model | model fitted on extracted | 1.69% | 3.31% (ss, 0 C), missed | at most 3% |
+| model's own peak, 90,000 e- | model | model | 306.4 mV | | 285 to 315 mV at tt (own row) |
 | self-test logic: failures, unknown outputs | logic | Icarus, and d_cosim on the model | 0, 0 | no corner | 0, 0 |
 | sequencer: routing violations | flow | OpenROAD | 0 | no corner | 0 |
 | sequencer: setup and hold slack, 1 MHz, 5% derate | flow | OpenROAD | slow 48.95 and 0.339 ns, fast 49.49 and 0.112 ns | | not negative |
@@ -109,9 +109,9 @@ and baseline rows and were not kept.
 
 The Verilog-A model (`model/maaqfe_channel.va`, "The channel model" in
 `doc/model.rst`) is fitted at each corner from block runs of the same
-netlists. It agrees with the transistors within 1.66% at tt, 1.51% at ff,
-0 C and 0.70% at ff, 70 C, and 2.96% at ss, 70 C, but reads high by up to
-3.29% at ss, 0 C against a limit of 3%. Six fits are recorded in "Design
+netlists. It agrees with the transistors within 1.69% at tt, 1.55% at ff,
+0 C and 0.75% at ff, 70 C, and 2.997% at ss, 70 C, but reads high by up to
+3.31% at ss, 0 C against a limit of 3%. Six fits are recorded in "Design
 notes"; the row stays open in `signoff/pending` with that figure, and it is
 the only open row of the specification.
 
