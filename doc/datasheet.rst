@@ -21,7 +21,7 @@ the whole channel with the CSA core as Magic extracts it from the drawn
 layout (capacitance only) and the other blocks as schematics with estimated
 wire loads. "Model" is the Verilog-A model of the channel fitted at the same
 corner. "CI" is the sign-off run that CI makes on every landing
-(``signoff run signoff/maaqfe.toml``), on commit cc0b154. The corners are tt
+(``signoff run signoff/maaqfe.toml``), on commit fab5278. The corners are tt
 (1.2 V, 27 C), ss at 0 C and 70 C (1.08 V) and ff at 0 C and 70 C (1.32 V).
 The ENC is an estimate from ngspice's .noise, since ngspice's devices are
 silent in transient.

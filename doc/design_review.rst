@@ -154,7 +154,7 @@ other leaves schematic) unless the row says otherwise.
        and at the model's own 90,000-electron peak (row model_peak_typical,
        285 to 315 mV at tt).
      - CI run: shaper_c2_peak fails output_peak_typical (269.2 mV) and
-       shaper_c2_model fails model_peak_typical (273.6 mV). On the extracted
+       shaper_c2_model fails model_peak_typical (273.7 mV). On the extracted
        channel the peaking time moves only to 1.093 us, inside its 1.1 us
        ceiling, so shaper_c2_peaking is not caught and stays in
        signoff/pending as a listed miss.
@@ -176,5 +176,5 @@ other leaves schematic) unless the row says otherwise.
        benches, and CI would pass 30 minutes.
      - CI time
      - Budget CI from measured run times; merge fingers only if needed.
-     - The whole CI run took 1,450 s (24.2 minutes) on 8 cores on a clean clone of commit cc0b154, with one device for each finger and with the model, logic, flow and fault runs. A merged netlist was tried and dropped, because the kit's
+     - The whole CI run took 1,507 s (25.1 minutes) on 8 cores on a clean clone of commit fab5278, with one device for each finger and with the model, logic, flow and fault runs. A merged netlist was tried and dropped, because the kit's
        model gives a merged device less gate capacitance (design notes).

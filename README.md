@@ -39,8 +39,9 @@ cause and fix, in "Design notes" (`doc/design_notes.rst`).
 
 Every figure below comes from the CI run (`make test`, which runs
 `signoff run signoff/csa_core.toml` and then `signoff run signoff/maaqfe.toml`)
-on a clean clone of commit cc0b154 (the transistor rows gave the same values
-in the earlier runs of commits 6a11715 and 80040f8), at the five corners: tt (1.2 V, 27 C), ss at 0 C and 70 C
+on a clean clone of commit fab5278 (the transistor rows gave the same values
+in the earlier runs of commits 6a11715, 80040f8 and cc0b154), at the five
+corners: tt (1.2 V, 27 C), ss at 0 C and 70 C
 (1.08 V), ff at 0 C and 70 C (1.32 V). "Extracted" means the whole channel
 with the CSA core as Magic extracts it from the drawn layout (capacitance
 only, one device for each finger) and the other leaves as schematics. No
@@ -134,9 +135,9 @@ channel it moves the peaking time at tt only to 1.093 us, inside its row of
 The user's guide with the pin table, the tester procedure and the area
 is "maaqfe datasheet" (`doc/datasheet.rst`).
 
-The whole CI run took 1,450 s (24.2 minutes) on 8 cores for commit
-cc0b154: 1,298 s in the channel's spec check, which now includes the model
-bench at five corners, the logic bench and the flow, and 135 s for the six
+The whole CI run took 1,507 s (25.1 minutes) on 8 cores for commit
+fab5278: 1,348 s in the channel's spec check, which now includes the model
+bench at five corners, the logic bench and the flow, and 140 s for the six
 planted faults of the channel. It ends in SIGNOFF PASS for the core and in
 SIGNOFF OPEN for the channel, whose open items are the two rows of
 `signoff/pending`. It aims at 30 minutes.
