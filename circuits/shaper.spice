@@ -15,7 +15,9 @@ XMNB ib ib VSS VSS sg13_lv_nmos w=1u l=16u ng=1
 * The kit's rhigh model saturates its current near 1 mV/um of length. At w=0.5u (49 um)
 * a full-scale pulse's 0.45 uA reached that and cost 5% of the peak at ss, 0 C, so R1
 * is 2 um wide.
-XR1 pz vg VSS rhigh w=2u l=209.5u b=0
+* drawn as two straight segments
+XR1A pz r1mid VSS rhigh w=2u l=104.75u b=0
+XR1B r1mid vg VSS rhigh w=2u l=104.75u b=0
 
 * input device at M1's current density (4.9 uA in 15 fingers against 25 uA in 76)
 * so that vg sits within mV of the CSA input and Mpz sees Mf's bias
@@ -35,7 +37,17 @@ XCF3 vg fb cap_cmim w=7.03u l=7.03u
 * w=1u keeps the 0.28 V of baseline shift and the pulse under a fifth of the
 * saturation voltage; at w=0.5u they took a third of it, and Newton lost the channel's
 * operating point in some runs
-XR2 vg fb VSS rhigh w=1u l=1855u b=0
+* ten straight segments as drawn, so that the body capacitance spreads along R2
+XR2S1 vg r2s1 VSS rhigh w=1u l=185.5u b=0
+XR2S2 r2s1 r2s2 VSS rhigh w=1u l=185.5u b=0
+XR2S3 r2s2 r2s3 VSS rhigh w=1u l=185.5u b=0
+XR2S4 r2s3 r2s4 VSS rhigh w=1u l=185.5u b=0
+XR2S5 r2s4 r2s5 VSS rhigh w=1u l=185.5u b=0
+XR2S6 r2s5 r2s6 VSS rhigh w=1u l=185.5u b=0
+XR2S7 r2s6 r2s7 VSS rhigh w=1u l=185.5u b=0
+XR2S8 r2s7 r2s8 VSS rhigh w=1u l=185.5u b=0
+XR2S9 r2s8 r2s9 VSS rhigh w=1u l=185.5u b=0
+XR2S10 r2s9 fb VSS rhigh w=1u l=185.5u b=0
 
 * baseline shift: 100 nA into vg drops 0.28 V across R2, so ga idles near vg - 0.28 V
 * and has room above it for the 0.39 V peak at the fast corner

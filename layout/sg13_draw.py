@@ -129,6 +129,11 @@ class Canvas:
         self.top.shapes(index).insert(pya.DText(text, pya.DTrans(snap(x), snap(y))))
 
     def write(self, path):
+        # prefix every sub-cell with the top's name, so that leaves read into one layout
+        # keep their own PCell variants apart (nmos$1 of one leaf is not another's)
+        for cell in self.layout.each_cell():
+            if cell.cell_index() != self.top.cell_index() and not cell.name.startswith(self.top.name + "_"):
+                self.layout.rename_cell(cell.cell_index(), f"{self.top.name}_{cell.name}")
         os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
         options = pya.SaveLayoutOptions()
         options.format = "GDS2"
