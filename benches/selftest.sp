@@ -21,7 +21,9 @@ Vvth vth_source VSS dc 0.7
 Rvth vth_source vth 10k
 
 * Tester clock and enable, 50 Ohm into a pad and wire estimate
-Vclk clk_source VSS PULSE(0 {vddd} 0.5u 1n 1n 499n 1u)
+* Start the clock 1.7 us before test_en rises, because every edge cuts the analog
+* timestep and the sequencer is held clear until then anyway
+Vclk clk_source VSS PULSE(0 {vddd} 400.5u 1n 1n 499n 1u)
 Rclk clk_source test_clk 50
 Cclk test_clk VSS 1p
 Ven en_source VSS PULSE(0 {vddd} 402.2u 1n 1n 1 2)

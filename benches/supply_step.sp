@@ -27,7 +27,9 @@ Xbb inj_big 0 VTST 0 sg13g2_buf_1
 
 * start the operating-point search near the input's level, one V_SG below VDD, because
 * the reset's picoampere currents leave Newton little to go on there
+* hint R2's middle nodes too, which Newton otherwise leaves adrift
 .nodeset v(in)={vdd-0.3} v(xch.out)={vdd-0.3} v(xch.xcsa.fold)={vdd-0.64} v(xch.xcsa.hiz)={vdd-0.39}
++ v(xch.xshaper.r2s1)={vdd-0.328} v(xch.xshaper.r2s2)={vdd-0.356} v(xch.xshaper.r2s3)={vdd-0.384} v(xch.xshaper.r2s4)={vdd-0.412} v(xch.xshaper.r2s5)={vdd-0.440} v(xch.xshaper.r2s6)={vdd-0.468} v(xch.xshaper.r2s7)={vdd-0.496} v(xch.xshaper.r2s8)={vdd-0.524} v(xch.xshaper.r2s9)={vdd-0.552}
 
 .control
 * fall back on a 1.5 ms power-up when Newton and its stepping fail, as they do in a few

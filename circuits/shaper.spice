@@ -26,14 +26,15 @@ XMSH ga vg VDD VDD sg13_lv_pmos w=150u l=0.5u ng=15
 * sink, 5 units of 1 uA; long L for output resistance
 XMSK ga ib VSS VSS sg13_lv_nmos w=5u l=16u ng=5
 
-* feedback, R2 of 1,855 squares: 2.74 MOhm at tt (1.48 kOhm a square at w=1u), and
-* C2 = 3 x 75.3 fF, so R2 C2 = 0.62 us
-* C2 = 3 units of 75 fF sets 300 mV for 90,000 e- with N = 20, after the CSA's
-* charge loss, the follower's gain (near 0.85 with its body effect) and the
-* ballistic deficit of the CSA rise
-XCF1 vg fb cap_cmim w=7.03u l=7.03u
-XCF2 vg fb cap_cmim w=7.03u l=7.03u
-XCF3 vg fb cap_cmim w=7.03u l=7.03u
+* feedback, R2 of 1,855 squares: 2.74 MOhm at tt (1.48 kOhm a square at w=1u)
+* C2 = 3 units of 7.7 um (90 fF) sets 300 mV for 90,000 e- with N = 20, after the
+* CSA's charge loss, the follower's gain (near 0.85 with its body effect) and the
+* ballistic deficit of the CSA rise. R2's body capacitance, spread along its
+* segments, acts like about -43 fF across C2, so the units are 15 fF larger than
+* the 75 fF that a one-device R2 needed (0.62 us either way).
+XCF1 vg fb cap_cmim w=7.7u l=7.7u
+XCF2 vg fb cap_cmim w=7.7u l=7.7u
+XCF3 vg fb cap_cmim w=7.7u l=7.7u
 * w=1u keeps the 0.28 V of baseline shift and the pulse under a fifth of the
 * saturation voltage; at w=0.5u they took a third of it, and Newton lost the channel's
 * operating point in some runs
