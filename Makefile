@@ -5,7 +5,7 @@ CORNER ?= tt
 BENCH ?= pulse
 VVP := build/logic/selftest_cosim.vvp
 
-.PHONY: all logic model pulse bench corners test unit signoff pending enc curves plots drift gds layout_png flow records area clean
+.PHONY: all logic model pulse bench corners test unit signoff pending enc curves plots drift gds layout_png flow records area clean user
 
 all: logic model gds
 
@@ -88,6 +88,14 @@ records: logic gds
 	signoff sim $(CONFIG) burst --corner tt --samples 0 --out $(RECORDS)/burst
 	tclsh scripts/model_records.tcl -params $(RECORDS)/fit/spec/model/tt/model.params \
 		-burst $(RECORDS)/burst/spec/burst/tt -out $(RECORDS)/run all
+
+# what a user of the channel asks next, at every corner, outside CI (results in build/user):
+# dark current carried, supply rejection, scintillator decay time, detector capacitance
+USER_BENCHES := leakage psrr decay cdet_gain
+user: logic gds
+	for bench in $(USER_BENCHES); do \
+		signoff sim $(CONFIG) $$bench --samples 0 --out build/user/$$bench || exit 1; \
+	done
 
 # the channel's area estimate: the drawn core (csa_core.toml's layout) and the
 # sequencer's placed core (make flow) as measured, the other blocks from their devices

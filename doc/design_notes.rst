@@ -398,6 +398,40 @@ Parabola at late times
    double precision. Fix: the fit is taken about the top sample; a unit test
    of a pulse 0.2 s into a run catches the old form.
 
+The channel drawn whole
+-----------------------
+
+R2's body capacitance
+   The kit's rhigh model puts a resistor's body capacitance (about 0.09 fF
+   per um2 and 0.025 fF per um of edge) at its two ends, so the one-device
+   R2 (w=1u, l=1855u) hid about 260 fF on vg and ga, where it does nothing.
+   Drawn as straight segments, as every long resistor is, R2 spreads that
+   capacitance along 2.74 MOhm, a line whose RC is the shaping time and
+   which acts like R2 with about -43 fF across C2. With R2 as its ten
+   segments of 185.5 um in the schematic the pulse bench at tt read
+   325.9 mV and 0.962 us against 301.2 mV and 1.006 us with one device.
+   Fix: the schematic holds R2 as the ten segments that are drawn (sign-off's
+   LVS merges series resistors), and C2's three units grow from 7.03 to
+   7.7 um (75 to 90 fF). The schematic then reads 302.0 mV and 1.019 us at
+   tt, and a charge gain of 19.16 (ss, 70 C) to 22.22 mV/fC (ff, 0 C), with
+   the baseline 10 us after the event at 0.55% of full scale (ss, 0 C).
+   R1 (w=2u, two segments of 104.75 um) and the bias filter's resistor (ten
+   segments of 185.1 um) are held the same way. R1's ends carry about 48 fF
+   (7 ns with its 148 kOhm) and the filter's 4 pF swamps its resistor's
+   0.18 pF, so neither moved a figure. The segments read within 0.05% of the
+   one-device resistance in an operating point of the kit's model.
+
+Operating point with R2 in segments
+   With R2 in segments, Newton and its gmin and source stepping failed at tt
+   in the pulse bench, which fell back on its 1.5 ms power-up and took 190 s
+   instead of 9 s. The nine middle nodes of R2 start from nothing, and the
+   kit's r3_cmc model, whose current saturates with the field, left them
+   adrift. Tightening vntol to 1e-7 let a lone operating point converge but
+   not the transient's. Fix: every channel deck hints R2's middle nodes at
+   even steps from VDD - 0.3 V down by 28 mV each, as the 0.28 V of baseline
+   shift across R2 puts them. The pulse bench then converges by Newton at all
+   five corners (28 s for the five).
+
 Attempts on rows still missed
 -----------------------------
 
