@@ -17,7 +17,17 @@ XMN2H mid ngate rtop VSS sg13_lv_nmos w=20u l=1u ng=4
 * 79 kOhm sets 0.75 uA from the simulated 60 mV drop (UT ln 8 is 54 mV)
 * w=2u and 600 um of length: the kit's rppd model saturates its current near 1 mV/um, and
 * with w=1u (300 um) Newton lost the channel's operating point in half of the runs
-XR1 rtop VSS VSS rppd w=2u l=75.2u b=7
+* Eight straight segments in series, as drawn. Each segment's l is 77.02u rather than
+* 75.2u because a straight segment lacks the bends' added length: an ngspice op at tt
+* gives 79.90 kOhm for the eight, as for one rppd w=2u l=75.2u b=7.
+XR1A rtop r1 VSS rppd w=2u l=77.02u b=0
+XR1B r1 r2 VSS rppd w=2u l=77.02u b=0
+XR1C r2 r3 VSS rppd w=2u l=77.02u b=0
+XR1D r3 r4 VSS rppd w=2u l=77.02u b=0
+XR1E r4 r5 VSS rppd w=2u l=77.02u b=0
+XR1F r5 r6 VSS rppd w=2u l=77.02u b=0
+XR1G r6 r7 VSS rppd w=2u l=77.02u b=0
+XR1H r7 VSS VSS rppd w=2u l=77.02u b=0
 
 * cascode both branches
 * The cascodes repeat the 1:8 ratio, so MN2 runs at the same V_DS as MN1.
@@ -79,11 +89,5 @@ XMHOLD3 hold2 arm hold3 VSS sg13_lv_nmos w=0.15u l=10u ng=1
 XMHOLD4 hold3 arm VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1
 * 37 fF keeps sense low while a fast supply ramp couples into it
 XCSENSE sense VSS cap_cmim w=5u l=5u
-
-* estimated wire loads of the outputs, which run to the far blocks
-Cwcsa ib_csa VSS 20f
-Cwshaper ib_shaper VSS 20f
-Cwdisc ib_disc VSS 20f
-Cwreset ib_reset VSS 20f
 
 .ends bias_ref

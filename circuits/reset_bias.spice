@@ -60,7 +60,4 @@ XMF17 vgf vgf in_copy VDD sg13_lv_pmos w=1u l=4u ng=1
 * 1 pF to VDD, which the CSA input follows; corner near 20 kHz
 XCF vgf VDD cap_cmim w=26u l=26u
 
-* estimated wire load of vgf, which runs to Mf and the 20 Mpz copies
-Cwvgf vgf VDD 20f
-
 .ends reset_bias
