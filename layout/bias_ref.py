@@ -155,7 +155,7 @@ class Reference:
 
     # the reference resistor along the bottom: segments in series, a dummy at each end
     def resistor(self):
-        c, d = self.c, self.d
+        c = self.c
         chain = self.resistor_chain()
         width = chain[0].w
         dummy = chain[0]
