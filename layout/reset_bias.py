@@ -161,7 +161,7 @@ class ResetBias:
         units += places
         units += [dict(kinds[name], gate=d[name].pins["G"]) for name in odd + side[::-1]]
         units += [None]
-        self.y_row = y_row = 4.6
+        y_row = 4.6
         gate_ys = {self.ngate: snap(y_row + (l + 0.68) / 2 + GATE_OFFSET),
                    self.ib: snap(y_row + (l + 0.68) / 2 - GATE_OFFSET)}
         lines = {"top": [self.ngate, self.copy_mid], "bottom": [self.vgf, self.in_copy, self.ib]}
@@ -169,7 +169,7 @@ class ResetBias:
         # the gate lines to their drain lines, in gaps beside a diode and a cascode unit
         diode = next(n for n, u in enumerate(units) if u and u["top"] == self.ngate and u["bottom"] == self.vss)
         cascode = next(n for n, u in enumerate(units) if u and u["bottom"] == self.ib)
-        for n, net, sign in ((diode, self.ngate, 1), (cascode, self.ib, -1)):
+        for n, net in ((diode, self.ngate), (cascode, self.ib)):
             act = bn.row[n][1]
             x = snap(act.x2 + 0.5)
             c.rect("Metal1", x - 0.13, min(gate_ys[net], bn.line_y[net]), x + 0.13, max(gate_ys[net], bn.line_y[net]))
