@@ -107,12 +107,13 @@ area:
 clean:
 	rm -rf build
 
-# the CSA core's layout from its netlist, with the kit's PCells (KLayout's Python module)
-gds: build/gds/csa_core.gds
+# each drawn leaf from its netlist, with the kit's PCells (KLayout's Python module)
+LEAVES := csa_core bias_ref reset_bias
+gds: $(LEAVES:%=build/gds/%.gds)
 
-build/gds/csa_core.gds: layout/csa_core.py layout/sg13_draw.py circuits/csa_core.spice
+build/gds/%.gds: layout/%.py layout/sg13_draw.py layout/sg13_parts.py circuits/%.spice
 	@mkdir -p build/gds build/pycache
-	PYTHONPYCACHEPREFIX=build/pycache $${PYTHON_EXE:-python3} layout/csa_core.py
+	PYTHONPYCACHEPREFIX=build/pycache $${PYTHON_EXE:-python3} layout/$*.py
 
 # the picture of the layout in doc/layout.rst, from the GDS that gds makes
 layout_png: gds
