@@ -18,6 +18,7 @@ from sg13_parts import (LINE_PITCH, MIM_GAP, STRAP, WELL_EDGE, Block, fingers, h
 NETLIST = "circuits/csa_core.spice"
 OUTPUT = "build/gds/csa_core.gds"
 CELL = "csa_core"
+PIN_W = 0.8
 
 
 def read_design():
@@ -187,7 +188,7 @@ class Core:
         self.array()
         self.load()
         self.wires()
-        self.labels()
+        self.pins()
         return self.c
 
     # the bottom: M1, Mf among its copies, the switch, the input line under them
@@ -504,26 +505,74 @@ class Core:
             c.rect(metal, pz_pin.cx - 0.3, pz_line.cy - 0.3, pz_pin.cx + 0.3, pz_line.cy + 0.3)
         self.reach = reach
 
-    def labels(self):
-        """Each port's name on its metal, in the top cell."""
+    def pins(self):
+        """Metal3 stubs from each port's net to the outline, labelled with the port's name: the
+        input at the bottom edge, every other port at the top edge."""
         c, a, bf = self.c, self.a, self.bf
-        bus = self.bn.bus
-        c.label("Metal4", self.vdd, -3.6, self.t_vdd)
-        c.label("Metal4", self.vss, bus.x1 + 2.0, self.y_vss)
-        c.label("Metal1", self.vbn, self.bn.get(self.vbn, "Metal1").x1 + 0.3, self.bn.get(self.vbn, "Metal1").cy)
-        c.label("Metal1", self.vgf, bf.get(self.vgf, "Metal1").x1 + 0.3, bf.get(self.vgf, "Metal1").cy)
+        box = c.top.dbbox()
+        top, bottom = snap(box.top), snap(box.bottom)
+        # the input, down from its line between the switch and the array
         in_line = bf.get(self.inp, "Metal2")
-        c.label("Metal2", self.inp, in_line.x2 + 1.0, in_line.cy)
-        c.label("Metal3", self.out, self.x_out, self.y_out + 2.0)
-        c.label("Metal3", self.fb, self.x_fb, self.y_fb + 2.0)
-        pz_line = bf.get(self.pz, "Metal2")
-        c.label("Metal2", self.pz, pz_line.x2 + 1.0, pz_line.cy)
-        small = a.get("plate_small", "Metal4")
-        c.label("Metal4", "plate_small", small.x1 + 0.3, small.cy)
-        big = a.get("plate_big", "Metal4")
-        c.label("Metal3", "plate_big", self.x_pb, big.cy)
-        c.label("Metal4", self.boost, min(self.reach[self.boost]) + 0.5, self.tracks[self.boost])
-        c.label("Metal1", self.casc, self.b3.bar.cx, self.b3.bar.cy)
+        x = snap(self.left_x - 4.3)
+        stack(c, "Metal2", "Metal3", x, snap(in_line.cy))
+        self.stub(self.inp, x, in_line.cy, bottom)
+
+        # VDD and boost up the left edge, beside the risers that feed them
+        x_vdd, x_boost = -4.6, -3.0
+        vertical(c, x_vdd, self.bl.bus.cy, top - 0.5, 1.0)
+        self.stub(self.vdd, x_vdd, top - 1.0, top)
+        vertical(c, x_boost, self.tracks[self.boost], top - 0.5)
+        self.stub(self.boost, x_boost, top - 1.0, top)
+
+        # casc from M3's gate bar, on Metal2 to a free column right of its drain riser
+        bar, y = self.b3.bar, snap(self.b3.bar.cy)
+        x_bar, x = snap(bar.x2 - 0.35), snap(bar.x2 + 1.65)
+        stack(c, "Metal1", "Metal2", x_bar, y)
+        horizontal(c, y, x_bar, x, 0.3, "Metal2")
+        riser(c, x, y, "Metal2", top - 0.5, "Metal3")
+        self.stub(self.casc, x, top - 1.0, top)
+
+        # the Mf gates and the NMOS mirror's gates straight up from their lines
+        line = bf.get(self.vgf, "Metal1")
+        x = snap(line.x2 - 0.33)
+        riser(c, x, line.cy, "Metal1", top - 0.5, "Metal3")
+        self.stub(self.vgf, x, top - 1.0, top)
+        line = self.bn.get(self.vbn, "Metal1")
+        x = snap(line.x2 - 5.23)
+        riser(c, x, line.cy, "Metal1", top - 0.5, "Metal3")
+        self.stub(self.vbn, x, top - 1.0, top)
+
+        # a column left of the array's channel: the injection plates from their Metal4
+        # escapes, VSS from its track
+        column = [snap(self.left_x - 4.7 + 1.6 * k) for k in range(3)]
+        escapes = {net: [box for layer, box in a.pins[net] if layer == "Metal4"] for net in ("plate_big", "plate_small")}
+        for net, x in zip(("plate_big", "plate_small"), column):
+            escape = max(escapes[net], key=lambda b: b.cy)
+            horizontal(c, escape.cy, x, escape.x1 + 0.3, escape.h, "Metal4")
+            riser(c, x, escape.cy, "Metal4", top - 0.5, "Metal3")
+            self.stub(net, x, top - 1.0, top)
+        x = column[2]
+        riser(c, x, self.y_vss, "Metal4", top - 0.5, "Metal3")
+        self.stub(self.vss, x, top - 1.0, top)
+
+        # out and fb, their verticals in the array's channel carried on to the top
+        ends = {self.out: self.bl.get(self.out, "Metal2").cy, self.fb: max(box.cy for _, box in a.pins[self.fb])}
+        for net, x in ((self.out, self.x_out), (self.fb, self.x_fb)):
+            vertical(c, x, ends[net], top - 0.5)
+            self.stub(net, x, top - 1.0, top)
+
+        # pz up its TopMetal2 strip over its own units, down to Metal3 above the array
+        strip = a.get(self.pz, "TopMetal2")
+        x, y = snap(strip.cx), snap(top - 5.0)
+        c.rect("TopMetal2", strip.x1, strip.y2 - 1.0, strip.x2, y + 1.0)
+        stack(c, "TopMetal2", "Metal3", x, y)
+        vertical(c, x, y, top - 0.5)
+        self.stub(self.pz, x, top - 1.0, top)
+
+    def stub(self, net, x, y, edge):
+        """A pin: a Metal3 stub from (x, y) to the outline's edge at edge, labelled near that edge."""
+        self.c.rect("Metal3", x - PIN_W / 2, y, x + PIN_W / 2, edge)
+        self.c.label("Metal3", net, x, edge - 0.4 if edge > y else edge + 0.4)
 
 
 KNOWN = re.compile(r"XM1|XM2|XM3|XM4|XMB|XMBS|XMNP|XMPD|XMPN|XMSPS|XMSN|XMSNS|XMN2|XMSP|XMF|XMPZ\d+"
