@@ -5,7 +5,7 @@ CORNER ?= tt
 BENCH ?= pulse
 VVP := build/logic/selftest_cosim.vvp
 
-.PHONY: all logic model pulse bench corners test unit signoff pending enc curves plots drift gds layout_png flow records area clean user
+.PHONY: all logic model pulse bench corners test unit signoff pending enc curves plots drift gds merged layout_png flow records area clean user
 
 all: logic model gds
 
@@ -36,16 +36,17 @@ corners: logic gds
 	signoff sim $(CONFIG) $(BENCH) --samples 0
 
 # everything CI runs
-test: unit logic gds signoff pending
+test: unit logic gds merged signoff pending
 
 unit:
 	@mkdir -p build
 	tclsh tests/measure_test.tcl
+	tclsh tests/merge_test.tcl
 	tclsh tests/logic/run.tcl | tee build/logic_test.log
 	@grep -q '^PASS' build/logic_test.log || { echo "logic test: no PASS line"; exit 1; }
 
 # the drawn core on its own, then the whole channel on its extraction
-signoff: logic gds
+signoff: logic gds merged
 	signoff run signoff/csa_core.toml
 	signoff run $(CONFIG)
 
@@ -110,6 +111,15 @@ clean:
 # each drawn leaf from its netlist, with the kit's PCells (KLayout's Python module)
 LEAVES := csa_core bias_ref reset_bias
 gds: $(LEAVES:%=build/gds/%.gds)
+
+# merged-finger netlists, with all of Magic's capacitance, of the leaves that only bias;
+# the channel benches simulate these in place of one device for each finger
+MERGED := bias_ref reset_bias
+merged: $(MERGED:%=build/merged/%.spice)
+
+build/merged/%.spice: build/gds/%.gds circuits/%.spice scripts/merge_fingers.tcl
+	signoff extract -D $*_netlist= $(CONFIG) $*
+	tclsh scripts/merge_fingers.tcl build/extracted/$*.spice $@
 
 build/gds/%.gds: layout/%.py layout/sg13_draw.py layout/sg13_parts.py circuits/%.spice
 	@mkdir -p build/gds build/pycache
