@@ -59,9 +59,4 @@ XMSH1 vg vbp VDD VDD sg13_lv_pmos w=1u l=10u ng=1
 * output follower, 3 uA, W/L = 30 in weak inversion; its source sits low, so the body effect is small
 XMSF VDD ga shaped VSS sg13_lv_nmos w=60u l=2u ng=6
 XMSS shaped ib VSS VSS sg13_lv_nmos w=3u l=16u ng=3
-
-* estimated wire loads
-Cwvg vg VSS 20f
-Cwga ga VSS 15f
-Cwsh shaped VSS 30f
 .ends shaper

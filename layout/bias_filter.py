@@ -9,7 +9,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 os.chdir(os.path.join(HERE, ".."))
 
-from sg13_draw import Box, Canvas, snap  # noqa: E402
+from sg13_draw import Canvas, snap  # noqa: E402
 from sg13_parts import fingers, length, mim_params, numbered, read_devices, stack, via12  # noqa: E402
 
 NETLIST = "circuits/bias_filter.spice"
@@ -109,20 +109,24 @@ class Filter:
         c.rect("Metal2", x_ib - 0.2, b.bar.cy - 0.2, xg, b.bar.cy + 0.2)
         via12(c, xg, snap(b.bar.cy))
 
-        # vbn: the resistor's last end to an island of Metal5 beside the plate, whose strap
-        # reaches the top plate
+        # vbn: the resistor's last end to an island of Metal5 beside the plate on that side,
+        # whose strap reaches the top plate
         y_vbn = snap(top_segment + 1.2)
         xl = snap(last.cx)
-        if last_side == "right":
-            raise RuntimeError("an odd count of segments ends under the capacitor's right half; not drawn")
         via12(c, xl, snap(last.cy))
         c.rect("Metal2", xl - 0.2, last.cy, xl + 0.2, y_vbn + 0.2)
-        island = c.rect("Metal5", bottom.x1 - 1.4, y_vbn - 0.55, bottom.x1 - 0.3, y_vbn + 0.55)
+        if last_side == "left":
+            island = c.rect("Metal5", bottom.x1 - 1.4, y_vbn - 0.55, bottom.x1 - 0.3, y_vbn + 0.55)
+        else:
+            island = c.rect("Metal5", bottom.x2 + 0.3, y_vbn - 0.55, bottom.x2 + 1.4, y_vbn + 0.55)
         x_island = snap(island.cx)
-        c.rect("Metal2", xl - 0.2, y_vbn - 0.2, x_island + 0.2, y_vbn + 0.2)
+        c.rect("Metal2", min(xl, x_island) - 0.2, y_vbn - 0.2, max(xl, x_island) + 0.2, y_vbn + 0.2)
         stack(c, "Metal2", "Metal5", x_island, y_vbn)
         c.rect("TopVia1", x_island - 0.21, y_vbn - 0.21, x_island + 0.21, y_vbn + 0.21)
-        c.rect("TopMetal1", x_island - 0.65, y_vbn - 0.82, plate.x1 + 0.5, y_vbn + 0.82)
+        if last_side == "left":
+            c.rect("TopMetal1", x_island - 0.65, y_vbn - 0.82, plate.x1 + 0.5, y_vbn + 0.82)
+        else:
+            c.rect("TopMetal1", plate.x2 - 0.5, y_vbn - 0.82, x_island + 0.65, y_vbn + 0.82)
 
         # VSS: the diode's bus and the bottom plate, joined on Metal2 above the resistor
         y_vss = snap(b.bus.cy)
