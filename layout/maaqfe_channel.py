@@ -10,7 +10,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 os.chdir(os.path.join(HERE, ".."))
 
-from sg13_draw import Box, Canvas, pya, read_subckt, snap  # noqa: E402
+from sg13_draw import LAYERS, Box, Canvas, microns, pya, read_subckt, snap  # noqa: E402
 from sg13_parts import stack  # noqa: E402
 
 NETLIST = "circuits/maaqfe_channel.spice"
@@ -70,6 +70,17 @@ TOP_PINS = {
 # what a net meets in a gap: a leaf's pin, a channel pin on the top edge, or the end of a
 # vertical ("pin", "port", "run"); side is the side of the gap that it comes from
 Point = namedtuple("Point", "kind leaf port x side width")
+
+
+# Resistor chains whose joins the top cell names as the schematic does. Sign-off's LVS merges
+# series segments, which leaves their joins unnamed in the extracted channel, and the pulse
+# bench sets the operating point of R2's joins by name.
+NAMED_CHAINS = [("shaper", "XR2S")]
+
+# metals and vias that join a leaf's wires, for finding which pieces of metal are one net;
+# MIM and Vmim are left out, so that a capacitor's plates stay apart
+WIRING = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1",
+          "TopMetal1"]
 
 
 class Leaf:
@@ -141,6 +152,7 @@ class Channel:
         self.layout = self.c.layout
         ports, instances = read_subckt(NETLIST, CELL)
         self.ports = ports
+        self.instances = [(leaf, name, nets, params) for name, nets, leaf, params in instances]
         self.nets = {}
         for name, nets, leaf, _ in instances:
             self.nets[leaf] = nets
@@ -272,6 +284,8 @@ class Channel:
             self.wire_gap(k, gap)
         self.verticals()
         self.pins()
+        for leaf, prefix in NAMED_CHAINS:
+            self.name_joins(leaf, prefix)
         self.check_spacing()
 
     def gap_edges(self, k):
@@ -369,6 +383,71 @@ class Channel:
             return
         self.vias.append((net, x, y))
         stack(self.c, "Metal3", "Metal4", x, y, columns)
+
+    def name_joins(self, name, prefix):
+        """Label each join of the chain of segments named prefix and a number in leaf name,
+        on its Metal1, with the net name that the flat extraction gives it."""
+        leaf = self.leaves[name]
+        layout = self.layout
+        _, devices = read_subckt(f"circuits/{name}.spice", name)
+        chain = sorted(((int(d[0][len(prefix):]), d) for d in devices
+                        if d[0].upper().startswith(prefix) and d[0][len(prefix):].isdigit()), key=lambda p: p[0])
+        chain = [d for _, d in chain]
+        if not chain:
+            raise SystemExit(f"{name} has no segments {prefix}1 and on")
+        model, width = chain[0][2], microns(chain[0][3]["w"])
+        instance = next(inst for leaf_name, inst, _, _ in self.instances if leaf_name == name)
+        prefix_net = instance.lower() + "_"
+
+        # the segments as drawn, each with its two Metal1 heads; dummies have both on one net
+        l2n = pya.LayoutToNetlist(pya.RecursiveShapeIterator(layout, leaf.cell, []))
+        layers = {metal: l2n.make_layer(layout.layer(*LAYERS[metal]), metal) for metal in WIRING}
+        for lower, upper in zip(WIRING, WIRING[1:]):
+            l2n.connect(layers[lower])
+            l2n.connect(layers[lower], layers[upper])
+        l2n.connect(layers[WIRING[-1]])
+        l2n.extract_netlist()
+
+        def net_at(metal, point):
+            net = l2n.probe_net(layers[metal], point)
+            return net.cluster_id if net else None
+
+        segments = []
+        poly, metal1 = layout.layer(*LAYERS["GatPoly"]), layout.layer(*LAYERS["Metal1"])
+        for inst in leaf.cell.each_inst():
+            if model not in inst.cell.name:
+                continue
+            body = pya.Region(inst.cell.begin_shapes_rec(poly)).bbox().to_dtype(layout.dbu)
+            if abs(min(body.width(), body.height()) - width) > 0.01:
+                continue
+            heads = [inst.dcplx_trans * p.bbox().to_dtype(layout.dbu).center()
+                     for p in pya.Region(inst.cell.begin_shapes_rec(metal1)).merged().each()]
+            nets = [net_at("Metal1", h) for h in heads]
+            if len(heads) == 2 and nets[0] != nets[1]:
+                segments.append(list(zip(nets, heads)))
+        if len(segments) != len(chain):
+            raise SystemExit(f"{name}: {len(segments)} live {model} segments of w={width:g}u drawn, "
+                             f"{len(chain)} in {prefix}1 on")
+
+        # walk from the end on the chain's last net, a port of the leaf with a pin to probe
+        last = chain[-1][1][1]
+        stub = next(box for port, box, _ in leaf.pins if port == last)
+        end = net_at("Metal3", pya.DPoint(stub.cx, stub.cy))
+        order, net = [], end
+        while segments:
+            here = [s for s in segments if net in (s[0][0], s[1][0])]
+            if len(here) != 1:
+                raise SystemExit(f"{name}: the {prefix} segments do not form one chain from {last}")
+            segment = here[0]
+            segments.remove(segment)
+            near, far = segment if segment[0][0] == net else segment[::-1]
+            order.append(near)
+            net = far[0]
+        # order[k] is the head nearest the far end of the k-th segment from that end
+        for k, (_, head) in enumerate(order[1:]):
+            join = chain[len(chain) - 2 - k][1][1]
+            point = leaf.trans * head
+            self.c.label("Metal1", prefix_net + join, point.x, point.y)
 
     def add(self, layer, net, box):
         self.shapes[layer].append((net, box))
