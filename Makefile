@@ -128,3 +128,23 @@ build/gds/%.gds: layout/%.py layout/sg13_draw.py layout/sg13_parts.py circuits/%
 # the picture of the layout in doc/layout.rst, from the GDS that gds makes
 layout_png: gds
 	klayout -zz -r layout/plot.py -rd gds=build/gds/csa_core.gds -rd png=doc/layout.png
+
+# the channel drawn whole: the seven leaves placed from their own GDS and joined by straight
+# wires, then each placed leaf compared with its own GDS by XOR
+CHANNEL_LEAVES := csa_core bias_ref reset_bias bias_filter shaper disc inject
+gds: channel_xor
+
+build/gds/maaqfe_channel.gds: layout/maaqfe_channel.py layout/sg13_draw.py layout/sg13_parts.py \
+		circuits/maaqfe_channel.spice $(CHANNEL_LEAVES:%=build/gds/%.gds)
+	@mkdir -p build/gds build/pycache
+	PYTHONPYCACHEPREFIX=build/pycache $${PYTHON_EXE:-python3} layout/maaqfe_channel.py
+
+.PHONY: channel_xor channel_png
+channel_xor: build/gds/maaqfe_channel.gds
+	@for leaf in $(CHANNEL_LEAVES); do \
+		$${PYTHON_EXE:-python3} layout/xor_check.py build/gds/$$leaf.gds $$leaf $< $$leaf || exit 1; \
+	done
+
+# the channel's picture in doc/layout.rst
+channel_png: build/gds/maaqfe_channel.gds
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/channel.png -rd width=700

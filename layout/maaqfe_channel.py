@@ -378,8 +378,8 @@ class Channel:
                 c.label("Metal3", "in", stub.cx, stub.y1 + 0.4)
 
     def via(self, net, x, y, columns=1):
-        """A Metal3 to Metal4 via, unless the net has one within a micron already."""
-        if any(n == net and abs(x - vx) < 1.0 and abs(y - vy) < 1.0 for n, vx, vy in self.vias):
+        """A Metal3 to Metal4 via, unless the net has one on the same spot of its wires already."""
+        if any(n == net and abs(x - vx) < 0.45 and abs(y - vy) < 0.45 for n, vx, vy in self.vias):
             return
         self.vias.append((net, x, y))
         stack(self.c, "Metal3", "Metal4", x, y, columns)
