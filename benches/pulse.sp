@@ -38,8 +38,11 @@ Xbb inj_big 0 VTST 0 sg13g2_buf_1
 * the operating point ill-conditioned. The channel settles within 1 ms of power-up.
 optran 1 1 1 50n 1.5m 0
 * set the threshold as a tester would: baseline plus 20,000 e- at the typical 3.333 uV/e-
-save shaped vddd
-tran 50n 5u 0 100n
+* Pause at 5 us to set the threshold, because a second transient would need a second
+* operating point, which Newton finds less often than the first
+save shaped vddd hit
+stop when time > 5u
+tran 10n 60u 0 50n
 meas tran baseline avg v(shaped) from=3u to=5u
 meas tran vddd_level avg v(vddd) from=3u to=5u
 let threshold = baseline + 0.06667
@@ -47,8 +50,8 @@ print baseline threshold vddd_level > pulse.par
 echo "t_event = 20e-6" >> pulse.par
 echo "charge_e = 90000" >> pulse.par
 alter Vth dc = $&threshold
-save shaped hit
-tran 10n 60u 0 50n
+delete all
+resume
 set wr_singlescale
 set wr_vecnames
 wrdata pulse.dat v(shaped) v(hit)

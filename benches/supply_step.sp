@@ -37,8 +37,11 @@ Xbb inj_big 0 VTST 0 sg13g2_buf_1
 * the operating point ill-conditioned. The channel settles within 1 ms of power-up.
 optran 1 1 1 50n 1.5m 0
 * threshold as a tester sets it: baseline plus 20,000 e- at the typical 3.333 uV/e-
-save shaped vddd
-tran 50n 5u 0 100n
+* Pause at 5 us to set the threshold, because a second transient would need a second
+* operating point, which Newton finds less often than the first
+save shaped vddd hit
+stop when time > 5u
+tran 10n 100u 0 50n
 meas tran baseline avg v(shaped) from=3u to=5u
 meas tran vddd_level avg v(vddd) from=3u to=5u
 let threshold = baseline + 0.06667
@@ -46,8 +49,8 @@ print baseline threshold vddd_level > supply_step.par
 echo "t_fall = 20e-6" >> supply_step.par
 echo "t_rise = 60e-6" >> supply_step.par
 alter Vth dc = $&threshold
-save shaped hit
-tran 10n 100u 0 50n
+delete all
+resume
 set wr_singlescale
 set wr_vecnames
 wrdata supply_step.dat v(shaped) v(hit)

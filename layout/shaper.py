@@ -49,12 +49,13 @@ def join(c, pads, start):
     """Join the rows of pads end to end by Metal1, the first starting at side start (0 left,
     1 right); the side where the last one ends."""
     side = start
+    joints = []
     for one, two in zip(pads, pads[1:]):
         far = 1 - side
         a, b = one[far], two[far]
-        c.rect("Metal1", min(a.x1, b.x1), a.y1, max(a.x2, b.x2), b.y2)
+        joints.append(c.rect("Metal1", min(a.x1, b.x1), a.y1, max(a.x2, b.x2), b.y2))
         side = far
-    return 1 - side
+    return 1 - side, joints
 
 
 def pad_to(c, pad, x, top="Metal3"):
@@ -178,7 +179,7 @@ class Shaper:
         start = 1 if len(r1) % 2 == 0 else 0
         x0 = snap(self.x_end - r1[0].l)
         self.r1_pads = segments_at(c, [(s.w, s.l) for s in r1], x0, 1.0)
-        last = join(c, self.r1_pads, start)
+        last, _ = join(c, self.r1_pads, start)
         if last != 1:
             raise RuntimeError("R1 must end on the right")
         self.pz_pad = self.r1_pads[0][start]
@@ -262,7 +263,10 @@ class Shaper:
         c, r2 = self.c, self.r2
         sizes = [(r2[0].w, r2[0].l)] + [(s.w, s.l) for s in r2] + [(r2[-1].w, r2[-1].l)]
         self.r2_pads = pads = segments_at(c, sizes, self.x_r, snap(self.tracks_top + 0.8))
-        last = join(c, pads[1:-1], 1)
+        last, joints = join(c, pads[1:-1], 1)
+        # name R2's middle nodes, which the benches hint for Newton
+        for segment, joint in zip(self.r2, joints):
+            c.label("Metal1", segment.nets[1], joint.cx, joint.cy)
         self.r2_vg_pad = pads[1][1]
         self.r2_fb_pad = pads[-2][last]
         self.x_fb = snap(self.x_vg + 1.6) if last == 1 else -1.5
