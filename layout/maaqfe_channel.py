@@ -142,7 +142,7 @@ class Leaf:
         return Box(corners[0].x, corners[0].y, corners[1].x, corners[1].y)
 
     def facing(self, port):
-        """The edge, top or bottom, that the pin of port faces as placed (unflipped)."""
+        """The edge, top or bottom, of the pin of port as the leaf is drawn."""
         return next(edge for name, _, edge in self.pins if name == port)
 
 
@@ -151,7 +151,9 @@ class Channel:
         self.c = Canvas(CELL)
         self.layout = self.c.layout
         ports, instances = read_subckt(NETLIST, CELL)
-        self.ports = ports
+        unplaced = set(ports) - set(TOP_PINS) - set(POWER) - {"in"}
+        if unplaced:
+            raise SystemExit(f"no pin on the outline for {' '.join(sorted(unplaced))}")
         self.instances = [(leaf, name, nets, params) for name, nets, leaf, params in instances]
         self.nets = {}
         for name, nets, leaf, _ in instances:
@@ -162,6 +164,7 @@ class Channel:
                 if not os.path.exists(f"build/gds/{leaf}.gds"):
                     raise SystemExit(f"build/gds/{leaf}.gds is missing; make gds draws every leaf")
                 self.leaves[leaf] = Leaf(self.layout, leaf)
+                print(f"read {leaf:12s} {len(self.leaves[leaf].pins)} pins")
         self.leaf_cells = set().union(*(leaf.cells for leaf in self.leaves.values()))
         self.shapes = {"Metal3": [], "Metal4": []}
         self.ends = {}
@@ -174,9 +177,15 @@ class Channel:
     # ---- floorplan ----
 
     def floorplan(self):
+        self.place_rows()
+        self.collect_gaps()
+        self.assign_tracks()
+        self.stack_rows()
+
+    def place_rows(self):
+        """Each leaf's left edge and orientation; the width is the widest leaf's and the sides'."""
         widest = max(self.leaves[name].bbox.w for row in ROWS for name, *_ in row)
         self.width = math.ceil((widest + 2 * SIDE) * 10 - 1e-6) / 10
-        self.x_of = {}
         for row in ROWS:
             x = SIDE
             for name, left, port, edge in row:
@@ -189,14 +198,15 @@ class Channel:
                     x = x + LEAF_GAP
                 else:
                     x = left
-                x = snap(x)
+                leaf.left = snap(x)
                 leaf.flip = leaf.facing(port) != edge
-                leaf.left = x
-                x += leaf.bbox.w
+                x = leaf.left + leaf.bbox.w
             if x > self.width - SIDE + 1e-6:
                 raise SystemExit(f"row {[name for name, *_ in row]} reaches x = {x:.2f}, past the outline")
 
-        # pins of each gap: gap k lies above row k; the top gap's upper side is the top edge
+    def collect_gaps(self):
+        """What each net meets in each gap. Gap k lies above row k; the top gap's upper side is
+        the top edge."""
         self.gaps = [{} for _ in ROWS]
         for k, row in enumerate(ROWS):
             for name, *_ in row:
@@ -204,24 +214,27 @@ class Channel:
                 for port, box, edge in leaf.pins:
                     up = (edge == "top") != leaf.flip
                     if not up and k == 0:
-                        continue  # the bottom edge: csa_core's input
-                    gap = k if up else k - 1
-                    side = "below" if up else "above"
+                        continue
                     x = snap(leaf.left + box.cx - leaf.bbox.x1)
-                    self.gaps[gap].setdefault(self.net(name, port), []).append(
-                        Point("pin", name, port, x, side, snap(box.w)))
+                    point = Point("pin", name, port, x, "below" if up else "above", snap(box.w))
+                    self.gaps[k if up else k - 1].setdefault(self.net(name, port), []).append(point)
         for port in TOP_PINS:
-            self.gaps[-1].setdefault(port, []).append(Point("port", "port", port, self.anchor(TOP_PINS[port]), "above",
-                                                            PIN_W))
+            point = Point("port", "port", port, self.anchor(TOP_PINS[port]), "above", PIN_W)
+            self.gaps[-1].setdefault(port, []).append(point)
         for net, runs in VERTICALS.items():
             for anchor, offset, low, high in runs:
                 x = self.anchor((anchor, offset))
                 self.gaps[low].setdefault(net, []).append(Point("run", None, net, x, "above", WIRE))
                 self.gaps[high].setdefault(net, []).append(Point("run", None, net, x, "below", WIRE))
-        self.check_gaps()
+        for k, gap in enumerate(self.gaps):
+            for net, points in gap.items():
+                if net not in POWER and len({(p.leaf, p.port, p.x) for p in points}) < 2:
+                    raise SystemExit(f"{net} reaches gap {k} only at {points}; give it a vertical")
 
-        # tracks: nets reached from below only at the bottom, then the supplies, then nets
-        # reached from both sides, then those reached from above only
+    def assign_tracks(self):
+        """One track for each net that changes x in a gap: nets reached from below only at the
+        bottom, then the supplies, then nets reached from both sides, then those reached from
+        above only, so that pins' short jogs on Metal4 cross no other net's jog."""
         self.tracks = []
         for gap in self.gaps:
             order = []
@@ -236,17 +249,19 @@ class Channel:
             for _, _, net in sorted(order):
                 wide = STRAP if net in POWER else WIRE
                 heights[net] = snap(y + wide / 2)
-                y += wide + (PITCH - WIRE)
+                y += wide + PITCH - WIRE
             self.tracks.append((heights, snap(y - (PITCH - WIRE) + 0.3 + ZONE)))
 
-        # rows and gaps from the bottom edge up
+    def stack_rows(self):
         y = 0.0
         self.row_y = []
         for k, row in enumerate(ROWS):
-            height = max(self.leaves[name].bbox.h for name, *_ in row)
-            top = snap(y + height)
+            top = snap(y + max(self.leaves[name].bbox.h for name, *_ in row))
             for name, *_ in row:
-                self.leaves[name].place(self.leaves[name].left, top, self.leaves[name].flip)
+                leaf = self.leaves[name]
+                leaf.place(leaf.left, top, leaf.flip)
+                print(f"placed {name:12s} at x {leaf.outline.x1:7.2f} y {leaf.outline.y1:7.2f}"
+                      f"{', upside down' if leaf.flip else ''}")
             self.row_y.append((y, top))
             y = snap(top + self.tracks[k][1])
         self.height = y
@@ -265,15 +280,6 @@ class Channel:
         if not found:
             raise SystemExit(f"no pin {where} to run a wire from")
         return snap(found[0] + offset)
-
-    def check_gaps(self):
-        for k, gap in enumerate(self.gaps):
-            for net, points in gap.items():
-                if net in POWER:
-                    continue
-                count = len({(point.leaf, point.port, point.x) for point in points})
-                if count < 2:
-                    raise SystemExit(f"{net} reaches gap {k} only at {points}; give it a vertical")
 
     # ---- drawing ----
 
@@ -429,25 +435,20 @@ class Channel:
             raise SystemExit(f"{name}: {len(segments)} live {model} segments of w={width:g}u drawn, "
                              f"{len(chain)} in {prefix}1 on")
 
-        # walk from the end on the chain's last net, a port of the leaf with a pin to probe
+        # walk from the pin of the chain's last net, labelling each join on the way
         last = chain[-1][1][1]
         stub = next(box for port, box, _ in leaf.pins if port == last)
-        end = net_at("Metal3", pya.DPoint(stub.cx, stub.cy))
-        order, net = [], end
-        while segments:
+        net = net_at("Metal3", pya.DPoint(stub.cx, stub.cy))
+        for device in reversed(chain):
             here = [s for s in segments if net in (s[0][0], s[1][0])]
             if len(here) != 1:
                 raise SystemExit(f"{name}: the {prefix} segments do not form one chain from {last}")
-            segment = here[0]
-            segments.remove(segment)
-            near, far = segment if segment[0][0] == net else segment[::-1]
-            order.append(near)
+            segments.remove(here[0])
+            near, far = here[0] if here[0][0][0] == net else here[0][::-1]
+            if device is not chain[-1]:
+                point = leaf.trans * near[1]
+                self.c.label("Metal1", prefix_net + device[1][1], point.x, point.y)
             net = far[0]
-        # order[k] is the head nearest the far end of the k-th segment from that end
-        for k, (_, head) in enumerate(order[1:]):
-            join = chain[len(chain) - 2 - k][1][1]
-            point = leaf.trans * head
-            self.c.label("Metal1", prefix_net + join, point.x, point.y)
 
     def add(self, layer, net, box):
         self.shapes[layer].append((net, box))
@@ -485,9 +486,6 @@ def main():
     channel.floorplan()
     channel.draw()
     channel.write(OUTPUT)
-    for name, leaf in channel.leaves.items():
-        b = leaf.outline
-        print(f"  {name:12s} {b.x1:7.2f} {b.y1:7.2f} {b.x2:7.2f} {b.y2:7.2f}{'  flipped' if leaf.flip else ''}")
     area = channel.width * channel.height
     print(f"wrote {OUTPUT}: {channel.width:.2f} x {channel.height:.2f} um, {area:.0f} um2")
 
