@@ -47,11 +47,22 @@ class Tracks:
         self.reach[net].append(x)
         return self.y[net]
 
+    def reach_to(self, net, x):
+        """Carry the line of net as far as x; its y."""
+        self.reach[net].append(snap(x))
+        return self.y[net]
+
     def draw(self, c):
         for net, xs in self.reach.items():
             if xs:
                 y = self.y[net]
                 c.rect("Metal2", min(xs) - 0.2, y - TRACK_W / 2, max(xs) + 0.2, y + TRACK_W / 2)
+
+
+def facing_edge(tracks, count):
+    """The Activ edge of a row that faces tracks across count lines of its own."""
+    last = tracks.outer - tracks.face * TRACK_W / 2
+    return snap(last + tracks.face * (TRACK_PITCH + TRACK_START + (count - 1) * TRACK_PITCH))
 
 
 class Row:
@@ -77,7 +88,7 @@ class Row:
 
 def mos_row(c, kind, places, x0, far, face, tracks):
     """places: (device, nets) from left to right, nets {"D", "G"} or None for a dummy of the
-    device's size wholly on the rail. Each gate bar ends in a contact left of its Activ."""
+    device's size wholly on the rail."""
     row = Row(face, far)
     x = x0
     for dev, nets in places:
@@ -85,14 +96,17 @@ def mos_row(c, kind, places, x0, far, face, tracks):
         act = placed.bbox("Activ")
         strips, gates = placed.boxes("Metal1"), placed.boxes("GatPoly")
         near = row.near(act)
+        # join the gates in a bar that ends in a contact left of the Activ
         c.rect("GatPoly", act.x1 - 0.5, near + face * 0.15, gates[-1].x2, near + face * 0.60)
         gx, gy = snap(act.x1 - 0.35), snap(near + face * 0.40)
         gate_contact(c, gx, gy)
+        # take the sources to the bus and the drains to their line
         for k, strip in enumerate(strips):
             if k % 2 == 0 or nets is None:
                 row.to_bus(c, strip)
             else:
                 tracks.join(c, nets["D"], strip.cx, near)
+        # tie a dummy's gate to the bus beside its Activ
         if nets is None:
             c.rect("Metal1", gx - 0.13, gy, gx + 0.13, far - face * 0.61)
         else:
@@ -109,12 +123,13 @@ def n_row(c, places, x0, far, face, tracks):
     return row
 
 
-def p_well(c, row, net, tap_x):
-    """An NWell over a PMOS row and an ntap1 at tap_x, level with the row's middle, tied to
-    net's bus by a Metal1 column."""
+def p_well(c, row, tap_x):
+    """An NWell over a PMOS row and an ntap1 at tap_x, level with the row's middle, tied to the
+    row's bus by a Metal1 column."""
     acts = row.acts
     mid = snap((max(a.y2 for a in acts) + min(a.y1 for a in acts)) / 2)
     tap = c.pcell("ntap1", {"w": "1u", "l": "1u"}, tap_x, mid - 0.5).bbox("Activ")
+    # tie the tap to the bus
     bus = row.bus
     c.rect("Metal1", tap.x1 + 0.08, tap.cy, tap.x2 - 0.08, bus.cy)
     if bus.x2 < tap.x2:
@@ -127,9 +142,9 @@ def p_well(c, row, net, tap_x):
     return well
 
 
-def pair_row(c, sides, x, far, face, tail, tracks):
+def pair_row(c, sides, x, far, face, tracks):
     """One row of the input pair in one PCell: a dummy, half of each side's fingers (sides[0]
-    first), a dummy. The dummies and every source strip are on tail."""
+    first), a dummy. The dummies and every source strip are on the bus."""
     first, second = sides
     half = first.ng // 2
     if first.ng % 4 or second.ng != first.ng or first.w != second.w or first.l != second.l:
@@ -141,20 +156,21 @@ def pair_row(c, sides, x, far, face, tail, tracks):
     strips, gates = placed.boxes("Metal1"), placed.boxes("GatPoly")
     row.acts.append(act)
     near = row.near(act)
+    # take the sources and the dummies' diffusions to the bus, the drains to their lines
     owner = [None] + [first] * half + [second] * half + [None]
     for k, strip in enumerate(strips):
         if k % 2 or k in (0, count):
             row.to_bus(c, strip)
         else:
             tracks.join(c, owner[k].pins["D"], strip.cx, near)
-    # gate bars, each with one contact on its second gate from the row's end
+    # join each side's gates, with one contact on its second gate from the row's end
     for dev, group in ((first, gates[1:half + 1]), (second, gates[half + 1:count - 1])):
         c.rect("GatPoly", group[0].x1, near + face * 0.15, group[-1].x2, near + face * 0.60)
         g = group[1] if dev is first else group[-2]
         gy = snap(near + face * 0.40)
         gate_contact(c, g.cx, gy)
         tracks.join(c, dev.pins["G"], g.cx, gy)
-    # dummy gates on the bus side
+    # tie the dummy gates on the bus side
     for g, outer, inner in ((gates[0], strips[0], strips[1]), (gates[-1], strips[-1], strips[-2])):
         c.rect("GatPoly", g.x1, far - face * 0.10, g.x2, far - face * 0.55)
         gate_contact(c, g.cx, snap(far - face * 0.40))
@@ -174,75 +190,74 @@ class Disc:
         self.inp, self.inn = d["XMINP"].pins["G"], d["XMINN"].pins["G"]
         self.na, self.nb = d["XMDIODEA"].pins["D"], d["XMDIODEB"].pins["D"]
         self.nc, self.nd, self.hit = d["XMSENSEA"].pins["D"], d["XMSENSEB"].pins["D"], d["XMOUTN"].pins["D"]
-        self.verticals = []
+        self.top_pins, self.bottom_pins = [], []
 
     def draw(self):
-        self.nmos()
+        self.loads()
         self.pmos()
         self.pair()
+        self.second()
         self.wires()
         self.pins()
         return self.c
 
-    # bottom band: the loads facing up, the bias mirror and second stage facing down on them
-    def nmos(self):
+    # place the loads along the bottom, diodes outside the cross-coupled pair, between dummies
+    def loads(self):
         c, d = self.c, self.d
-        x0, far = 1.6, 1.6
+        far = 1.6
         loads = [d[k] for k in ("XMDIODEA", "XMCROSSB", "XMCROSSA", "XMDIODEB")]
         self.t_load = Tracks(far + max(dev.finger for dev in loads), 1, [self.na, self.nb])
         places = [(loads[0], None)] + [(dev, dev.pins) for dev in loads] + [(loads[-1], None)]
-        self.n_load = n_row(c, places, x0, far, 1, self.t_load)
-        far = snap(self.t_load.outer + 0.3 + 1.6)
-        others = [d[k] for k in ("XMBIAS", "XMCOPY", "XMSENSEA", "XMSENSEB", "XMOUTN")]
-        self.t_second = Tracks(far + max(dev.finger for dev in others), 1,
-                               [self.ib, self.na, self.nb, self.pref, self.nc, self.nd, self.hit])
-        self.n_second = n_row(c, [(dev, dev.pins) for dev in others], x0, far, 1, self.t_second)
+        self.n_load = n_row(c, places, 1.6, far, 1, self.t_load)
 
-    # middle band: the PMOS reference, tail and mirror facing down, and the output PMOS on VDDD
+    # place the PMOS reference, tail and mirror above them, and the output PMOS in its VDDD well
     def pmos(self):
         c, d = self.c, self.d
-        x0 = 1.6
         devs = [d[k] for k in ("XMPREF", "XMTAIL", "XMMIRA", "XMMIRB")]
-        high = max(dev.finger for dev in devs)
-        nets = [self.tail, self.pref, self.nc, self.nd, self.hit]
-        edge = snap(self.t_second.outer - TRACK_W / 2 + TRACK_PITCH + TRACK_START + (len(nets) - 1) * TRACK_PITCH)
-        self.t_p = Tracks(edge, -1, nets)
-        far = snap(edge + high)
-        self.p_row = mos_row(c, "pmos", [(dev, dev.pins) for dev in devs], x0, far, -1, self.t_p)
-        right = self.p_row.acts[-1].x2
-        self.p_well = p_well(c, self.p_row, self.vdd, right + 0.6)
+        far = snap(self.t_load.outer + 0.3 + 1.6)
+        self.t_p = Tracks(far + max(dev.finger for dev in devs), 1, [self.nd, self.nc, self.pref, self.hit, self.tail])
+        self.p_row = mos_row(c, "pmos", [(dev, dev.pins) for dev in devs], 1.6, far, 1, self.t_p)
+        self.p_well = p_well(c, self.p_row, self.p_row.acts[-1].x2 + 0.6)
         out = d["XMOUTP"]
         x = snap(self.p_well.x2 + WELL_SPACE + 0.31)
-        self.out_row = mos_row(c, "pmos", [(out, out.pins)], x, far, -1, self.t_p)
-        self.out_well = p_well(c, self.out_row, self.vddd, self.out_row.acts[0].x2 + 0.6)
+        self.out_row = mos_row(c, "pmos", [(out, out.pins)], x, far, 1, self.t_p)
+        self.out_well = p_well(c, self.out_row, self.out_row.acts[0].x2 + 0.6)
 
-    # top band: the input pair as a quad, its rows facing each other, in an NWell on tail
+    # place the input pair top left as a quad, its rows facing each other, in an NWell on tail
     def pair(self):
         c, d = self.c, self.d
         inp, inn = d["XMINP"], d["XMINN"]
-        far = snap(self.p_row.bus.y2 + 0.3 + 1.6)
-        x0 = 3.0
+        self.y_top_band = far = snap(self.t_p.outer + 0.3 + 1.6)
         nets = [self.na, self.nb, self.inn, self.inp]
         self.t_q1 = Tracks(far + inp.finger, 1, nets)
-        self.q1 = pair_row(c, (inp, inn), x0, far, 1, self.tail, self.t_q1)
-        edge2 = snap(self.t_q1.outer - TRACK_W / 2 + TRACK_START + (len(nets) - 1) * TRACK_PITCH + TRACK_PITCH)
-        self.t_q2 = Tracks(edge2, -1, nets)
-        self.q2 = pair_row(c, (inn, inp), x0, edge2 + inp.finger, -1, self.tail, self.t_q2)
-        # the well's tap between the rows, on the source strip that parts the two sides
+        self.q1 = pair_row(c, (inp, inn), 3.0, far, 1, self.t_q1)
+        edge = facing_edge(self.t_q1, len(nets))
+        self.t_q2 = Tracks(edge, -1, nets)
+        self.q2 = pair_row(c, (inn, inp), 3.0, edge + inp.finger, -1, self.t_q2)
+        # tap the well between the rows, on the source strip that parts the two sides
         strip = self.q1.middle
-        tap_y = snap((self.q1.acts[0].y2 + self.q2.acts[0].y1) / 2)
-        tap = c.pcell("ntap1", {"w": "1u", "l": "1u"}, strip.cx - 0.5, tap_y - 0.5).bbox("Activ")
-        c.rect("Metal1", strip.x1, self.q1.acts[0].y2, strip.x2, self.q2.acts[0].y1)
         a1, a2 = self.q1.acts[0], self.q2.acts[0]
+        tap_y = snap((a1.y2 + a2.y1) / 2)
+        c.pcell("ntap1", {"w": "1u", "l": "1u"}, strip.cx - 0.5, tap_y - 0.5)
+        c.rect("Metal1", strip.x1, a1.y2, strip.x2, a2.y1)
         self.q_well = c.rect("NWell", a1.x1 - 0.31, a1.y1 - 0.31, a1.x2 + 0.31, a2.y2 + 0.31)
-        if self.q_well.y1 < self.p_well.y2 + WELL_SPACE:
+        if self.q_well.y1 < max(self.p_well.y2, self.out_well.y2) + WELL_SPACE:
             raise RuntimeError("the pair's NWell is too close to the VDD NWell")
-        self.tap = tap
 
-    def vertical(self, net, x, y1, y2, width=0.4):
-        x = snap(x)
-        self.verticals.append((net, x, min(y1, y2) - width / 2, max(y1, y2) + width / 2, width))
-        return vertical(self.c, x, y1, y2, width)
+    # place the bias mirror and output NMOS top right, facing the second stage's NMOS
+    def second(self):
+        c, d = self.c, self.d
+        x0 = snap(self.q_well.x2 + 1.5)
+        far = self.y_top_band
+        lower = [d[k] for k in ("XMBIAS", "XMCOPY", "XMOUTN")]
+        upper = [d[k] for k in ("XMSENSEA", "XMSENSEB")]
+        nets = [self.ib, self.pref, self.hit, self.nd]
+        self.t_s1 = Tracks(far + max(dev.finger for dev in lower), 1, nets)
+        self.s1 = n_row(c, [(dev, dev.pins) for dev in lower], x0, far, 1, self.t_s1)
+        edge = facing_edge(self.t_s1, 4)
+        self.t_s2 = Tracks(edge, -1, [self.na, self.nb, self.nc, self.nd])
+        self.s2 = n_row(c, [(dev, dev.pins) for dev in upper], x0, snap(edge + max(dev.finger for dev in upper)), -1,
+                        self.t_s2)
 
     def bridge(self, x, y1, y2):
         """Metal2 between the vias of one net on neighbouring lines, whose pads lie too close."""
@@ -252,63 +267,67 @@ class Disc:
     def wires(self):
         c = self.c
         q1, q2, t_q1, t_q2 = self.q1, self.q2, self.t_q1, self.t_q2
-        tp, ts, tl = self.t_p, self.t_second, self.t_load
+        tp, tl, t_s1, t_s2 = self.t_p, self.t_load, self.t_s1, self.t_s2
+        n1, s1, s2 = self.n_load, self.s1, self.s2
         a1 = q1.acts[0]
 
-        # the pair's buses and the tail, down to its line under the PMOS row
+        # join the pair's buses, and take the tail down to its line under them
         x = snap(a1.x2 - 0.2)
         for bus in (q1.bus, q2.bus):
             stack(c, "Metal1", "Metal3", x, snap(bus.cy))
-        self.vertical(self.tail, x, q1.bus.cy, q2.bus.cy)
-        x = snap(a1.x1 + 0.2)
-        stack(c, "Metal1", "Metal3", x, snap(q1.bus.cy))
-        self.vertical(self.tail, x, q1.bus.cy, tp.up(c, self.tail, x))
+        vertical(c, x, q1.bus.cy, q2.bus.cy)
+        for x in (a1.x1 + 0.5, a1.x2 - 0.5):
+            tp.join(c, self.tail, x, q1.bus.y1)
 
-        # inp and inn to the top, na and nb down to the loads
-        self.top_pins = []
+        # take inp and inn to the top
         for net, x in ((self.inp, 0.8), (self.inn, 2.0)):
             y1, y2 = t_q1.up(c, net, x), t_q2.up(c, net, x)
-            self.vertical(net, x, y1, y2)
+            vertical(c, x, y1, y2)
             self.bridge(x, y1, y2)
             self.top_pins.append((net, x, y2))
-        for net, x in ((self.na, a1.x2 + 1.2), (self.nb, a1.x2 + 2.4)):
-            ys = [t.up(c, net, x) for t in (t_q2, t_q1, ts, tl)]
-            self.vertical(net, x, min(ys), max(ys))
 
-        # between the PMOS row and the second stage
-        xs = {self.pref: 6.0, self.nc: 9.0, self.nd: 12.0}
-        for net, x in xs.items():
-            self.vertical(net, x, ts.up(c, net, x), tp.up(c, net, x))
+        # take na and nb from the pair down to the loads and to the second stage
+        for net, x in ((self.na, self.q_well.x2 + 0.4), (self.nb, self.q_well.x2 + 1.1)):
+            ys = [t.up(c, net, x) for t in (t_q2, t_q1, t_s2, tl)]
+            vertical(c, x, min(ys), max(ys))
 
-        # the bottom pins: VSS, ib, hit
-        self.bottom_pins = []
-        n1, n2 = self.n_load, self.n_second
+        # join the PMOS row's lines to the top right's
+        first = s1.acts[0]
+        for net, x, upper in ((self.pref, first.x1 + 1.3, t_s1), (self.nc, first.x1 + 2.3, t_s2),
+                              (self.nd, first.x1 + 3.3, t_s2)):
+            vertical(c, x, tp.up(c, net, x), upper.up(c, net, x))
+        x = snap(s1.acts[-1].x2 + 0.6)
+        self.bridge(x, t_s1.reach_to(self.nd, x), t_s2.reach_to(self.nd, x))
+
+        # join the VSS buses, and take ib to the top
+        x_vss = snap(n1.bus.x2 - 0.4)
+        for row in (s1, s2):
+            row.bus = c.rect("Metal1", row.bus.x1, row.bus.y1, x_vss + 0.4, row.bus.y2)
+            stack(c, "Metal1", "Metal3", x_vss, snap(row.bus.cy))
+        stack(c, "Metal1", "Metal3", x_vss, snap(n1.bus.cy))
+        vertical(c, x_vss, n1.bus.cy, s2.bus.cy)
+        self.bottom_pins.append((self.vss, x_vss, n1.bus.cy))
+        x = snap(first.x1 + 4.2)
+        self.top_pins.append((self.ib, x, t_s1.up(c, self.ib, x)))
+
+        # take VSS, VDD, VDDD and hit to the bottom
         x = snap(n1.bus.x1 + 0.4)
-        for bus in (n1.bus, n2.bus):
-            stack(c, "Metal1", "Metal3", x, snap(bus.cy))
-        self.vertical(self.vss, x, n1.bus.cy, n2.bus.cy)
-        self.bottom_pins.append((self.vss, x, n1.bus.cy))
-        x = snap(n1.bus.x2 - 0.4)
         stack(c, "Metal1", "Metal3", x, snap(n1.bus.cy))
         self.bottom_pins.append((self.vss, x, n1.bus.cy))
-        x = snap(n1.acts[0].cx)
-        self.bottom_pins.append((self.ib, x, ts.up(c, self.ib, x)))
-        x = snap(n1.acts[-1].cx)
-        y = tp.up(c, self.hit, x)
-        self.bridge(x, y, ts.up(c, self.hit, x))
-        self.vertical(self.hit, x, y, n1.bus.cy)
-        self.bottom_pins.append((self.hit, x, y))
-
-        # VDD and VDDD up to the top
-        x = snap(self.p_row.bus.x2 - 0.4)
+        x = snap(n1.bus.x1 + 1.6)
         stack(c, "Metal1", "Metal3", x, snap(self.p_row.bus.cy))
-        self.top_pins.append((self.vdd, x, self.p_row.bus.cy))
+        self.bottom_pins.append((self.vdd, x, self.p_row.bus.cy))
+        # Run VDDD and hit down over the end dummy, away from the loads' drains.
         bus = self.out_row.bus
-        x = snap(bus.x2 - 0.4)
+        x = snap(n1.acts[-1].x1 + 0.8)
+        bus = c.rect("Metal1", bus.x1, bus.y1, x + 0.4, bus.y2)
         stack(c, "Metal1", "Metal3", x, snap(bus.cy))
-        self.top_pins.append((self.vddd, x, bus.cy))
+        self.bottom_pins.append((self.vddd, x, bus.cy))
+        x = snap(n1.acts[-1].cx)
+        tp.up(c, self.hit, x)
+        self.bottom_pins.append((self.hit, x, t_s1.up(c, self.hit, x)))
 
-        for t in (tl, ts, tp, t_q1, t_q2):
+        for t in (tl, tp, t_q1, t_q2, t_s1, t_s2):
             t.draw(c)
 
     def pins(self):

@@ -24,7 +24,8 @@ KNOWN = re.compile(r"XDRV[SB][AB]|XPASS[NP][SB]|XCLAMP[SB]")
 
 
 def read_design():
-    """{NAME: Device} of the switches and {NAME: {pin: net}} of the inverters."""
+    """{NAME: Device} of the switches and {NAME: {pin: net}} of the inverters. The inverter
+    lines carry no w, which read_devices needs, so the lines are read here."""
     _, lines = read_subckt(NETLIST, CELL)
     switches, inverters = {}, {}
     for name, nets, model, params in lines:
@@ -103,7 +104,7 @@ class Inject:
         self.pins()
         return self.c
 
-    # the inverters abutted in one row, flipped so that VDDD runs along the bottom and VSS on top
+    # abut the inverters in one row, flipped so that VDDD runs along the bottom and VSS on top
     def drivers(self):
         c = self.c
         cell, pins, outline = kit_inverter(c.layout)
@@ -120,7 +121,7 @@ class Inject:
         self.y_in = snap(self.pin["XDRVSB", "A"].cy)
         self.y_high = snap(self.pin["XDRVSB", "Y"].y2 - 0.27)
         self.y_low = snap(self.pin["XDRVSB", "Y"].y1 + 0.4)
-        # each first inverter's output to the second's input on Metal2
+        # join each first inverter's output to the second's input on Metal2
         for first, second in (("XDRVSB", "XDRVSA"), ("XDRVBB", "XDRVBA")):
             y, a = self.pin[first, "Y"], self.pin[second, "A"]
             via_pads(c, y.cx, self.y_high)
@@ -137,7 +138,7 @@ class Inject:
                 return snap(box.cx)
         raise RuntimeError(f"no inverter drives {net}")
 
-    # the NMOS switches above the VSS rail, each gate contact straight above its driver's output
+    # place the NMOS switches above the VSS rail, each gate contact straight above its driver's output
     def nmos(self):
         c, d = self.c, self.d
         self.y_level = snap(self.y_rail + 0.22 + 0.5)
@@ -149,7 +150,7 @@ class Inject:
         self.n_far = far
         self.n_near = max(act.y2 for act, _, _ in self.n.values())
 
-    # the PMOS halves of the pass gates, facing the NMOS row across the plate lines
+    # place the PMOS halves of the pass gates facing the NMOS row across the plate lines
     def pmos(self):
         c, d = self.c, self.d
         self.y_plate = {self.plate_small: snap(self.n_near + 1.0), self.plate_big: snap(self.n_near + 1.6)}
@@ -171,7 +172,7 @@ class Inject:
         reach = {net: [] for net in y_plate}
         level_x = []
 
-        # NMOS sources on the VSS rail or the level line, drains up to the plate lines
+        # take the NMOS sources to the VSS rail or the level line, the drains up to the plate lines
         for name, (act, strips, gy) in self.n.items():
             dev = d[name]
             for k, strip in enumerate(strips):
@@ -187,7 +188,7 @@ class Inject:
                     via12(c, snap(strip.cx), y_plate[net])
                     reach[net].append(strip.cx)
 
-        # PMOS sources on the level bus above, drains down to the plate lines
+        # take the PMOS sources to the level bus above, the drains down to the plate lines
         p_acts = [act for act, _, _ in self.p.values()]
         x_level = snap(max(act.x2 for act, _, _ in self.n.values()) + 0.5)
         bus = c.rect("Metal1", min(a.x1 for a in p_acts) - 0.6, self.p_far + 0.6, x_level + 0.3, self.p_far + 1.6)
@@ -201,7 +202,7 @@ class Inject:
                     via12(c, snap(strip.cx), y_plate[net])
                     reach[net].append(strip.cx)
 
-        # gates: each driver's output up to its switches
+        # take each driver's output up to its switches' gates
         for name in ("XDRVSB", "XDRVBB", "XDRVSA", "XDRVBA"):
             net = self.inv[name]["Y"]
             ends = [gy for dev_name, (_, _, gy) in {**self.n, **self.p}.items() if self.d[dev_name].pins["G"] == net]
@@ -209,13 +210,13 @@ class Inject:
             start = self.y_high if name in ("XDRVSB", "XDRVBB") else self.y_low
             vertical(c, x, start, max(ends))
 
-        # the level: NMOS sources, PMOS bus and the pin
+        # join the level's NMOS line, its PMOS bus and its pin
         c.rect("Metal2", min(level_x) - 0.2, self.y_level - 0.15, x_level + 0.2, self.y_level + 0.15)
         via_pads(c, x_level, self.y_level, "Metal2")
         via_pads(c, x_level, snap(bus.cy))
         self.top_pins.append((self.level, x_level, self.y_level))
 
-        # plate lines, and each plate up to the top
+        # draw the plate lines and take each plate up to the top
         x_small = snap(self.n["XPASSNS"][0].x1 + 0.15)
         x_big = snap(self.p["XPASSPB"][0].x2 + 0.2)
         for net, x in ((self.plate_small, x_small), (self.plate_big, x_big)):
@@ -225,12 +226,12 @@ class Inject:
             via_pads(c, x, y, "Metal2")
             self.top_pins.append((net, x, y))
 
-        # the PMOS well's tap to VDD
+        # tie the PMOS well's tap to VDD at the top
         x = snap(self.tap.cx)
         via_pads(c, x, snap(self.tap.cy))
         self.top_pins.append((self.vdd, x, self.tap.cy))
 
-        # bottom: the inputs, VDDD from its rail, VSS from its rail carried past the row
+        # take the inputs, VDDD and VSS to the bottom, VSS's rail carried past the row
         for name in ("XDRVSB", "XDRVBB"):
             a = self.pin[name, "A"]
             via_pads(c, a.cx, self.y_in)
