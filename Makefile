@@ -109,7 +109,7 @@ clean:
 	rm -rf build
 
 # each drawn leaf from its netlist, with the kit's PCells (KLayout's Python module)
-LEAVES := csa_core bias_ref reset_bias bias_filter shaper
+LEAVES := csa_core bias_ref reset_bias bias_filter shaper disc inject
 gds: $(LEAVES:%=build/gds/%.gds)
 
 # merged-finger netlists, with all of Magic's capacitance, of the leaves that only bias;

@@ -432,6 +432,57 @@ Operating point with R2 in segments
    shift across R2 puts them. The pulse bench then converges by Newton at all
    five corners (28 s for the five).
 
+Second operating point after the threshold is set
+   With the shaper extracted, the pulse bench at ss, 0 C found its first
+   operating point by Newton and lost the second one, which the bench made
+   after it had set the discriminator's threshold from the measured
+   baseline, and fell back on its power-up transient (2 min 52 s for the
+   five corners instead of 27 s). Fix: the pulse and supply-step benches
+   pause their one transient at 5 us, set the threshold and resume, as the
+   self-test bench already did, so each run needs one operating point.
+
+Simulation time of the drawn leaves
+   Magic extracts one device for each finger. bias_ref went from 58 MOS in
+   the schematic to 147, and reset_bias from 40 to 125, on leaves that only
+   bias the channel. Their extracted netlists are merged again by
+   scripts/merge_fingers.tcl (``make merged``): the fingers of one device,
+   those with the same model, length, finger width, gate, bulk and pair of
+   diffusion nets, become one instance with their finger count, and their
+   widths and junction areas and perimeters add up by net. Every capacitor
+   of Magic's extraction stays. The two leaves then hold 23 and 24
+   devices. Sign-off checks that these netlists match the schematic and
+   hold Magic's capacitance. Unlike csa_core, whose loop margin moved by
+   5 degrees when its fingers were merged, these leaves carry no fast
+   signal, and the rows that they set read the same on both forms at tt
+   (``signoff sim`` of each bench at tt, with the discriminator and the
+   injection switches still as schematics in these runs):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure (bench)
+        - merged
+        - one device a finger
+      * - reference current (startup)
+        - 1.0032 uA
+        - 1.0032 uA
+      * - power-up (powerup)
+        - 440 us
+        - 440 us
+      * - CSA input minus the replica (offsets)
+        - 1.28 mV
+        - 1.31 mV
+      * - discriminator hysteresis (offsets)
+        - 5.334 mV
+        - 5.334 mV
+
+   The one-device-a-finger form is run with ``signoff sim -D
+   bias_ref_netlist= -D reset_bias_netlist= signoff/maaqfe.toml BENCH``.
+   Magic also extracts each rhigh body as a net of its own, held by a
+   1e15 Ohm resistor, with about 20 fF to VSS. That capacitance reaches no
+   node of the circuit, and the kit's model already puts the body's
+   capacitance at the resistor's ends, so nothing is lost.
+
 Attempts on rows still missed
 -----------------------------
 

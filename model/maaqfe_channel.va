@@ -31,7 +31,8 @@ module maaqfe_channel(vdd, vddd, vss, in, shaped, hit, vth, test_level, inj_smal
     parameter real r1 = 148.5e3 from (0:inf);
     parameter real r2 = 2.742e6 from (0:inf);
     parameter real c2 = 290e-15 from (0:inf);          // C2 with the gain stage's gate-drain overlap
-    parameter real stage_gain = 128.6 from (0:inf);    // gain of the shaper's one stage
+    parameter real stage_gain = 128.6 from (0:inf);    // small-signal gain of the shaper's one stage
+    parameter real stage_slope = 1.0 from (0:inf);     // its input's weak-inversion slope, n UT, referred to vg
     parameter real vg_offset = -0.75e-3;               // its virtual ground less the CSA input, which biases Mpz
     parameter real follower_low = 0.891 from (0:inf);  // gain at the idle level
     parameter real follower_high = 0.892 from (0:inf); // gain along the pulse
@@ -50,7 +51,7 @@ module maaqfe_channel(vdd, vddd, vss, in, shaped, hit, vth, test_level, inj_smal
     parameter real cinj_big = 98.8e-15 from [0:inf);
     parameter real logic_width = 20e-3 from (0:inf);   // tanh width of the injection switches
 
-    real ut, vin0, out_free, arg, tau_amp, vg_signal, i_r1;
+    real ut, vin0, out_free, arg, tau_amp, vg_signal, i_r1, stage_drive;
 
     analog begin
         ut = `P_K * $temperature / `P_Q;
@@ -90,8 +91,14 @@ module maaqfe_channel(vdd, vddd, vss, in, shaped, hit, vth, test_level, inj_smal
         I(pz, out) <+ npz * i0 * (limexp((V(pz, vss) - vin0) / ut) - limexp((V(out, vss) - vin0) / ut));
 
         // gain stage: R1 into its virtual ground at the input level, R2 || C2 in feedback;
-        // ga and vg_signal are the signals about their idle levels
-        vg_signal = -V(ga, vss) / stage_gain;
+        // ga and vg_signal are the signals about their idle levels. The input device in
+        // weak inversion drives its load's output conductance go:
+        // Ib (exp(-vg_signal / slope) - 1) = go ga, with stage_gain = Ib / (go slope)
+        stage_drive = V(ga, vss) / (stage_gain * stage_slope);
+        if (stage_drive > -0.9)
+            vg_signal = -stage_slope * ln(1 + stage_drive);
+        else
+            vg_signal = -stage_slope * (ln(0.1) + (stage_drive + 0.9) / 0.1);
         i_r1 = (V(pz, vss) - vin0 - vg_offset - vg_signal) / r1;
         I(pz, vss) <+ i_r1;
         I(ga, vss) <+ (V(ga, vss) - vg_signal) / r2 + ddt(c2 * (V(ga, vss) - vg_signal)) + gain_scale * i_r1;

@@ -262,6 +262,35 @@ proc measure::settled_from {amplitudes tolerance} {
     return [list $first $settled]
 }
 
+# {A0 s} of an inverting stage's law vg = -s ln(1 + ga / (A0 s)) through two points
+# (ga, vg), the small step first; s is 10 V where the gain does not rise with the step
+proc measure::stage_law {ga_small vg_small ga_large vg_large} {
+    if {$ga_small <= 0 || $ga_large <= $ga_small || $vg_small >= 0 || $vg_large >= 0} {
+        error "measure: stage law needs 0 < ga_small < ga_large and negative vg, got\
+            ($ga_small, $vg_small) and ($ga_large, $vg_large)"
+    }
+    set residual {{s ga_a vg_a ga_b vg_b} {
+        set a0 [expr {$ga_a / ($s * (exp(-$vg_a / $s) - 1.0))}]
+        return [list $a0 [expr {-$s * log(1.0 + $ga_b / ($a0 * $s)) - $vg_b}]]
+    }}
+    set high 10.0
+    lassign [apply $residual $high $ga_small $vg_small $ga_large $vg_large] a0 at_high
+    if {$at_high >= 0} {
+        return [list $a0 $high]
+    }
+    set low [expr {-$vg_large / 50.0}]
+    lassign [apply $residual $low $ga_small $vg_small $ga_large $vg_large] a0 at_low
+    if {$at_low <= 0} {
+        error "measure: the stage's gain rises too fast for its law"
+    }
+    for {set step 0} {$step < 100} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        lassign [apply $residual $middle $ga_small $vg_small $ga_large $vg_large] a0 value
+        if {$value > 0} { set low $middle } else { set high $middle }
+    }
+    return [list $a0 [expr {sqrt($low * $high)}]]
+}
+
 proc measure::figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }

@@ -218,6 +218,21 @@ if {$bend <= 0 || $share <= 0} {
 }
 set follower_gain $follower_high
 
+# The stage's law, vg = -s ln(1 + ga / (A0 s)): a weak-inversion input device driving its
+# load's output conductance. A0 and s go through the small and the large step; a stage
+# whose gain does not rise with the step is taken as linear (s of 10 V).
+set stage_points {}
+foreach start [list [measure::scalar $step t_small] [measure::scalar $step t_large]] {
+    set from [expr {$start + 18e-6}]
+    set to [expr {$start + 20e-6}]
+    set x [expr {[measure::mean $times $values(ga) $from $to] - $before(ga)}]
+    set y [expr {[measure::mean $times $values(vg) $from $to] - $before(vg)}]
+    if {$x <= 0 || $y >= 0} { error "model bench: a shaper step moved ga by $x V and vg by $y V" }
+    lappend stage_points $x $y
+}
+lassign $stage_points ga_small vg_small ga_large vg_large
+lassign [measure::stage_law $ga_small $vg_small $ga_large $vg_large] stage_gain stage_slope
+
 if {$r1 <= 0 || $r2 <= 0 || $stage_gain <= 0 || $follower_gain <= 0} {
     error "model bench: shaper step gave r1 $r1, r2 $r2, stage gain $stage_gain, follower gain $follower_gain"
 }
@@ -323,7 +338,7 @@ set noise_density [measure::value_at [measure::column $spectrum frequency] \
 # Parameters of the model at this corner
 set parameters [dict create \
     cf $cf cin $cin a0 $a0 gbw $gbw vsg $vsg input_current $input_current i0 $i0 isw $isw vsw $vsw npz $npz cpz_stray $cpz_stray \
-    r1 $r1 r2 $r2 c2 $c2 stage_gain $stage_gain vg_offset $vg_offset \
+    r1 $r1 r2 $r2 c2 $c2 stage_gain $stage_gain stage_slope $stage_slope vg_offset $vg_offset \
     follower_low $follower_low follower_high $follower_high follower_knee $follower_knee baseline $baseline \
     cinj_small $cinj_small cinj_big $cinj_big]
 set handle [open [file join $dir model.params] w]
@@ -377,6 +392,7 @@ measure::figure c2_ff [expr {$c2 * 1e15}]
 measure::figure tau1_us [expr {$tau1 * 1e6}]
 measure::figure tau2_us [expr {$tau2 * 1e6}]
 measure::figure stage_gain $stage_gain
+measure::figure stage_slope_mv [expr {$stage_slope * 1e3}]
 measure::figure vg_offset_mv [expr {$vg_offset * 1e3}]
 measure::figure follower_gain $follower_high
 measure::figure follower_gain_idle $follower_low

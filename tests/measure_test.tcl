@@ -391,5 +391,14 @@ puts [string trim $output]
 regexp {enc_e = (\S+)} $output -> enc
 check "ENC of 6 mV rms against 300 mV for 90,000 e-" [near $enc 1800.0 2.0]
 
+# stage law through two points of a known law, A0 = 120 and s = 40 mV
+proc law_vg {ga} { return [expr {-0.040 * log(1.0 + $ga / (120.0 * 0.040))}] }
+lassign [measure::stage_law 0.01 [law_vg 0.01] 0.3 [law_vg 0.3]] a0 slope
+check "stage law: A0 of 120 and s of 40 mV" [expr {[near $a0 120.0 0.01] && [near $slope 0.040 1e-5]}]
+lassign [measure::stage_law 0.01 -0.0001 0.3 -0.003] a0 slope
+check "stage law: a linear stage gives A0 of 100 and s of 10 V" [expr {[near $a0 100.0 0.1] && $slope == 10.0}]
+check "stage law: points in the wrong order fail" [fails {measure::stage_law 0.3 [law_vg 0.3] 0.01 [law_vg 0.01]}]
+check "stage law: a non-inverting stage fails" [fails {measure::stage_law 0.01 0.0001 0.3 0.003}]
+
 puts "$checks checks, $failures failed"
 exit [expr {$failures > 0}]
