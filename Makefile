@@ -147,4 +147,4 @@ channel_xor: build/gds/maaqfe_channel.gds
 
 # the channel's picture in doc/layout.rst
 channel_png: build/gds/maaqfe_channel.gds
-	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/channel.png -rd width=700
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/channel.png -rd width=800

@@ -190,3 +190,245 @@ for each finger. A netlist with the fingers merged back was tried and
 dropped, because the kit's model gives a merged device less gate
 capacitance than its fingers (1.28 against 1.43 pF for M1), and it read the
 no-detector margin 5.5 degrees high.
+
+
+The channel's layout
+====================
+
+``maaqfe_channel`` is the whole channel as one hard macro. Its script,
+``layout/maaqfe_channel.py``, reads the seven leaves from the GDS files that
+``make gds`` writes, places each leaf cell as an instance, and joins them
+with straight wires between named pins. Each leaf brings its ports to its
+top or bottom edge as labelled Metal3 stubs, and the script reads the pins
+from those labels, so a leaf that moves a pin moves its wires with it. The
+wires run on Metal3 across the gaps between the rows and on Metal4 up and
+down, over the leaves where needed, because the leaves keep Metal4 free.
+
+.. code-block:: sh
+
+   make gds           # the leaves, build/gds/maaqfe_channel.gds, and the XOR check
+   make channel_png   # doc/channel.png, from that GDS
+   signoff run signoff/maaqfe_channel.toml
+
+``make gds`` compares every placed leaf with its own GDS by XOR
+(``layout/xor_check.py``) and stops on the first difference. Each leaf
+keeps its own cell names, so a leaf's sub-cells can't merge with another
+leaf's on reading.
+
+.. image:: channel.png
+   :width: 60%
+
+The picture is made by ``make channel_png`` (colours as in the core's
+picture above; the input is at the bottom edge, the digital pins at the
+top edge).
+
+Floorplan
+---------
+
+The leaves stand in five rows, from the bottom edge up:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - leaf
+     - placement
+     - reason
+   * - 1
+     - ``csa_core``
+     - 0.66 um from the left edge
+     - ``in`` on the bottom edge, toward the pixel; every other port of
+       the core leaves at its top edge
+   * - 2
+     - ``shaper``
+     - centred, ``pz`` down
+     - ``pz`` runs from the core's top edge straight into the shaper's
+       bottom edge (47 um of track); ``ga`` and ``fb`` are joined in the
+       gap above it
+   * - 3
+     - ``bias_filter``
+     - centred, pins up
+     - ``vbn`` rises from the core over the shaper
+   * - 4
+     - ``reset_bias``
+     - centred, upside down
+     - ``vgf`` faces the core, ``ib`` faces ``bias_ref``
+   * - 5
+     - ``disc``, ``bias_ref``, ``inject``
+     - left to right, sharing the top edge of the row, all upside down
+     - ``hit``, ``inj_small`` and ``inj_big`` face the channel's top edge,
+       as far from the input as the channel allows; ``bias_ref``'s outputs
+       face the blocks that they feed
+
+The digital nets (``hit``, ``inj_small``, ``inj_big``, ``test_level``) and
+``VDDD`` stay in the top row and the two gaps beside it. The nearest of
+them, ``test_level``'s track under the top row, lies more than 170 um above
+``csa_core``, and none runs beside or over ``in``, ``out``, ``fb``, ``pz``
+or the shaper's ``vg``. ``shaped`` and ``vth`` leave at the top-left corner,
+33 um from ``hit``.
+
+Wiring
+------
+
+Each gap between two rows holds Metal3 tracks, one for each net that changes
+x there. A pin's stub is carried 0.9 um into the gap, where a via takes it to
+Metal4, which runs to the net's track. Nets that join leaves in different
+rows run on Metal4 at the x of one of their pins, or beside it: ``vgf`` and ``vbn`` from
+the core's pins, the injection plates from the core's pins to the top row,
+``shaped`` and ``ib_shaper`` from the shaper's pins. Signal wires are
+0.5 um wide on a 1.1 um track pitch.
+
+``VDD`` and ``VSS`` are 2 um Metal3 straps across the whole width in every
+gap where a leaf has a supply pin, joined by one 2 um Metal4 vertical each
+along the channel's sides (``VDD`` at x = 0.3 to 2.3 um, ``VSS`` at 193.7 to
+195.7 um). ``VDDD`` is a strap of its own in the top gap, for ``disc`` and
+``inject`` only. Every strap reaches both side edges, so channels placed
+side by side at a pitch of 196 um join their supplies by abutment. Two
+channels side by side were run through the kit's three KLayout decks with
+the settings that sign-off uses, with no violation.
+
+Sign-off's LVS merges R2's ten series segments, which would leave R2's nine
+joins unnamed in the flat extraction. The top cell therefore labels them
+``xshaper_r2s1`` to ``xshaper_r2s9`` on Metal1, the names that the pulse
+bench's operating-point hints use.
+
+Pins
+----
+
+Every pin is a labelled Metal3 shape on the outline, in the top cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - edge
+     - position (um)
+   * - ``in``
+     - bottom
+     - x = 106.86
+   * - ``vth``
+     - top
+     - x = 3.30
+   * - ``shaped``
+     - top
+     - x = 4.60
+   * - ``hit``
+     - top
+     - x = 37.94
+   * - ``inj_small``
+     - top
+     - x = 124.47
+   * - ``inj_big``
+     - top
+     - x = 127.35
+   * - ``test_level``
+     - top
+     - x = 133.06
+   * - ``VDD``
+     - left and right
+     - y = 105.78, 239.60, 278.83, 373.64 (2 um straps)
+   * - ``VSS``
+     - left and right
+     - y = 108.38, 242.20, 276.23, 376.24 (2 um straps)
+   * - ``VDDD``
+     - left and right
+     - y = 378.84 (2 um strap)
+
+The signal pins are 0.8 um wide.
+
+Sign-off of the extracted channel
+---------------------------------
+
+The figures in this section come from ``signoff run
+signoff/maaqfe_channel.toml`` on commit 2fa53a8, which extracts the whole
+channel flat from its GDS (capacitance only) and simulates that netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - outline (maaqfe_channel.area_um2)
+     - 196.0 um by 381.1 um, 74,703 um2
+   * - DRC, LVS
+     - no violation; 248 devices and 10 ports match
+   * - extracted devices
+     - 538 MOS and 101 MIM, one device for each finger and unit
+   * - wiring capacitance (maaqfe_channel.wiring_fF)
+     - 3,046 fF in 835 capacitors
+   * - planted fault (``tests/faults/channel_via.patch``)
+     - caught by LVS: the shaper's ``pz`` pin left without its via to the
+       ``pz`` track
+
+The row ``charge_gain_drawn_channel`` is the pulse bench's gain for a
+90,000-electron event with 50 pF at the input, on the extracted channel.
+Its limits are 16.64 to 24.97 mV/fC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - peak (mV)
+     - peaking time (us)
+     - charge gain (mV/fC)
+   * - tt
+     - 301.3
+     - 1.034
+     - 20.89
+   * - ss, 0 C
+     - 285.7
+     - 1.392
+     - 19.81
+   * - ss, 70 C
+     - 275.1
+     - 1.252
+     - 19.08
+   * - ff, 0 C
+     - 319.8
+     - 0.799
+     - 22.18
+   * - ff, 70 C
+     - 292.9
+     - 0.730
+     - 20.31
+
+Couplings to the input
+----------------------
+
+A coupling C from a digital net to ``in`` injects C times 1.2 V at each of
+its edges, about 7.5 electrons for each aF. The extracted netlist of the
+same run (``build/signoff/maaqfe_channel/netlists/maaqfe_channel.spice``, or
+``signoff extract signoff/maaqfe_channel.toml maaqfe_channel``) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - coupling to ``in`` (fF)
+     - electrons per edge at 1.2 V
+   * - ``hit``
+     - 0
+     - 0
+   * - ``inj_small``
+     - 0
+     - 0
+   * - ``inj_big``
+     - 0
+     - 0
+   * - ``test_level``
+     - 0
+     - 0
+   * - ``VDDD``
+     - 0
+     - 0
+
+The extraction keeps every coupling capacitor, however small (the netlist
+holds 2 aF from ``in`` to the core's ``vbp``), so these zeros are not
+rounded. The same netlist has no coupling either from a digital net to
+``out``, ``pz`` or the shaper's ``vg``. The largest couplings of ``VDDD`` to
+an analog net are 0.31 fF to ``shaped`` and 0.30 fF to ``vth``, where their
+pins cross the ``VDDD`` strap in the top gap. ``in`` itself couples to
+nothing that the channel draws: its couplings are those of the extracted
+core (64 fF to ``VDD``, 19 fF to ``fold``, 14 fF to ``VSS``, 5.9 fF to
+``pz``, 2.7 fF each to ``plate_big`` and to ``out``, which the channel joins
+to ``fb``).
