@@ -29,7 +29,8 @@ SPACE = 0.25         # Metal3 and Metal4 wider than 0.39 um (Mn.e)
 
 # Rows from the bottom edge up. Each leaf: its left edge (a number, "centre", "right" or
 # "next" after the previous leaf), and the port whose pin must face the given edge, which
-# decides whether the leaf is drawn upside down. A row's leaves share its top edge.
+# decides whether the leaf is drawn upside down. A row's leaves share its top edge. The
+# disc stands 6 um in, which leaves the VDD vertical and the lanes of vth and shaped beside it.
 ROWS = [
     [("csa_core", SIDE, "in", "bottom")],
     [("shaper", "centre", "pz", "bottom")],
