@@ -340,7 +340,7 @@ Sign-off of the extracted channel
 ---------------------------------
 
 The figures in this section come from ``signoff run
-signoff/maaqfe_channel.toml`` on commit 2fa53a8, which extracts the whole
+signoff/maaqfe_channel.toml`` on commit d2f444d, which extracts the whole
 channel flat from its GDS (capacitance only) and simulates that netlist.
 
 .. list-table::
