@@ -45,9 +45,10 @@ unit:
 	tclsh tests/logic/run.tcl | tee build/logic_test.log
 	@grep -q '^PASS' build/logic_test.log || { echo "logic test: no PASS line"; exit 1; }
 
-# the drawn core on its own, then the whole channel on its extraction
+# the drawn core on its own, the channel drawn whole, then every row on the extracted leaves
 signoff: logic gds merged
 	signoff run signoff/csa_core.toml
+	signoff run signoff/maaqfe_channel.toml
 	signoff run $(CONFIG)
 
 pending:
