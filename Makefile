@@ -5,7 +5,7 @@ CORNER ?= tt
 BENCH ?= pulse
 VVP := build/logic/selftest_cosim.vvp
 
-.PHONY: all logic model pulse bench corners test unit signoff pending enc curves plots drift gds merged layout_png flow records area clean user
+.PHONY: all logic model pulse bench corners test unit signoff pending enc curves plots drift gds merged layout_png flow records clean user
 
 all: logic model gds
 
@@ -98,13 +98,6 @@ user: logic gds
 	for bench in $(USER_BENCHES); do \
 		signoff sim $(CONFIG) $$bench --samples 0 --out build/user/$$bench || exit 1; \
 	done
-
-# the channel's area estimate: the drawn core (csa_core.toml's layout) and the
-# sequencer's placed core (make flow) as measured, the other blocks from their devices
-CORE_AREA_UM2 ?= 19717
-SEQUENCER_AREA_UM2 ?= 7630
-area:
-	tclsh scripts/area_estimate.tcl $(CORE_AREA_UM2) $(SEQUENCER_AREA_UM2)
 
 clean:
 	rm -rf build

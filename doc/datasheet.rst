@@ -329,6 +329,172 @@ The shaped baseline follows the temperature at 1.30 mV/K and the supply at
 1.32 V). A 10 K change moves it by 13 mV, about 3,900 electrons, so set the
 threshold from the baseline measured at the temperature and supply of use.
 
+Detector capacitance
+--------------------
+
+The charge gain falls as the pixel's capacitance grows, because the CSA's
+rise time grows with it (``cdet_gain`` bench, extracted, ``make user`` on
+commit USER_COMMIT, 90,000 electrons, peak found as the largest sample):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Detector (pF)
+     - tt
+     - ss, 0 C
+     - ss, 70 C
+     - ff, 0 C
+     - ff, 70 C
+   * - none
+     - 23.5
+     - 21.5
+     - 21.2
+     - 25.7
+     - 24.3
+   * - 10
+     - 23.1
+     - 21.2
+     - 20.9
+     - 25.1
+     - 23.8
+   * - 20
+     - 22.6
+     - 20.9
+     - 20.5
+     - 24.5
+     - 23.0
+   * - 50
+     - 20.9
+     - 19.8
+     - 19.1
+     - 22.1
+     - 20.3
+   * - 100
+     - 18.1
+     - 17.8
+     - 16.7
+     - 18.7
+     - 16.4
+   * - 150
+     - 15.9
+     - 16.0
+     - 14.8
+     - 16.0
+     - 13.6
+   * - 200
+     - 14.2
+     - 14.6
+     - 13.3
+     - 14.0
+     - 11.7
+
+The figures are in mV/fC. At tt the peaking time moves from 0.77 us with no
+detector to 1.04 us at 50 pF and 1.46 us at 200 pF. The specification's
+band of 16.64 to 24.97 mV/fC holds at every corner for pixels from 20 to
+50 pF. With no pixel the gain at ff, 0 C lies above it (25.7 mV/fC), and at
+100 pF the gain at ff, 70 C lies below it (16.4 mV/fC).
+
+Scintillator decay time
+-----------------------
+
+A scintillator delivers its charge over its decay time, and the shaper,
+which peaks about 1 us after the event, collects only part of a slow
+decay. The ``decay`` bench (extracted, ``make user`` on commit USER_COMMIT)
+drives the pixel with a current that rises in 1 ns and decays
+exponentially, measures the charge delivered by integrating that current,
+and scales the peak to 90,000 electrons:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Decay time
+     - tt
+     - ss, 0 C
+     - ss, 70 C
+     - ff, 0 C
+     - ff, 70 C
+   * - 40 ns
+     - 297.9
+     - 282.3
+     - 272.2
+     - 314.7
+     - 288.3
+   * - 230 ns
+     - 286.7
+     - 277.7
+     - 265.4
+     - 294.2
+     - 266.3
+   * - 1 us
+     - 206.8
+     - 218.7
+     - 202.6
+     - 195.0
+     - 170.6
+
+The figures are peaks in mV for 90,000 electrons delivered. A crystal with
+a 1 us decay, such as CsI(Tl), loses about 31% of the peak at tt to this
+ballistic deficit, so its energy scale must be calibrated with that
+crystal.
+
+Supply rejection
+----------------
+
+The detector's bias return is decoupled to VDD, so a supply step moves the
+whole input side together, but the shaper amplifies VDD in its own band.
+The ``psrr`` bench (extracted, ``make user`` on commit USER_COMMIT) gives
+the small-signal gain from VDD to ``shaped`` with the 50 pF pixel, and the
+move of ``shaped`` when both supplies rise by 10 mV in 100 ns:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14 14
+
+   * - Figure
+     - tt
+     - ss, 0 C
+     - ss, 70 C
+     - ff, 0 C
+     - ff, 70 C
+   * - peak gain, VDD to shaped (dB)
+     - +14.6
+     - +15.1
+     - +15.9
+     - +13.8
+     - +13.6
+   * - at (kHz)
+     - 200
+     - 141
+     - 158
+     - 251
+     - 282
+   * - gain at 1 kHz (dB)
+     - -1.2
+     - -1.6
+     - -1.5
+     - -1.0
+     - -1.0
+   * - shaped for a 10 mV rise (mV)
+     - 42.1
+     - 45.3
+     - 49.0
+     - 38.5
+     - 37.9
+
+A 10 mV supply step therefore moves ``shaped`` by up to 49 mV, about 75% of
+the 20,000-electron threshold (66.7 mV). The discriminator does not fire on
+it at any corner (the ``supply_step`` bench of CI counts no false hit, with
+the steps of both supplies falling and rising), but supply noise in the
+100 to 300 kHz band adds to the channel's own noise, so the board must
+filter VDD in that band.
+
+Detector leakage
+----------------
+
+LEAKAGE_TEXT
+
 Count rate
 ----------
 
@@ -368,21 +534,51 @@ trains on the model are in "The channel model" (section "Count rate").
 Area
 ----
 
-.. image:: layout.png
-   :width: 100%
+.. image:: channel.png
+   :width: 50%
 
-The CSA core is drawn (``make gds``, picture by ``make layout_png``): 194.7
-by 101.3 um, 19,717 um2, clean in DRC and LVS in ``signoff run
-signoff/csa_core.toml``. It holds the input array,
-the cascodes, Cf, Mf, Mpz, Cpz and both injection capacitors. The other
-blocks are not drawn. ``make area`` (``scripts/area_estimate.tcl``) sums
-their device footprints from the netlists (13,900 um2) and scales them by
-the drawn core's ratio of layout area to its own device footprint (2.22),
-which gives about 30,800 um2. The bias filter's 6 MOhm resistor and 4 pF
-capacitor and the shaper's resistors take three quarters of it. The
-sequencer places 148 cells of 2,562 um2 in a core of 87.8 by 86.9 um
-(7,630 um2) in the stock OpenROAD flow. The channel is therefore estimated
-at about 58,000 um2 (0.058 mm2).
+The channel is drawn whole as one hard macro (``make gds``, picture by
+``make channel_png``): 196.0 by 381.1 um, 74,703 um2, clean in DRC and LVS
+in ``signoff run signoff/maaqfe_channel.toml``. Its width is the channel
+pitch of an array. ``in`` is on the bottom edge, toward the pixel;
+``shaped``, ``vth``, ``hit``, ``inj_small``, ``inj_big`` and ``test_level``
+are on the top edge, and VDD, VSS and VDDD are straps across the channel
+with pins on both sides. "The channel's layout" gives the floorplan, the pin
+places and the couplings of the digital nets to the input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 20
+
+   * - Leaf
+     - Outline (um)
+     - Area (um2)
+   * - csa_core
+     - 194.7 by 101.3
+     - 19,717
+   * - shaper
+     - 190.2 by 67.7
+     - 12,880
+   * - bias_filter
+     - 186.9 by 53.6
+     - 10,018
+   * - bias_ref
+     - 80.4 by 80.3
+     - 6,455
+   * - reset_bias
+     - 172.6 by 27.2
+     - 4,700
+   * - disc
+     - 34.6 by 37.6
+     - 1,300
+   * - inject
+     - 8.6 by 12.2
+     - 104
+
+The leaves take 55,200 um2, and the wiring gaps between the rows the rest.
+The sequencer is not part of the macro. It places 148 cells of 2,562 um2 in
+a core of 87.8 by 86.9 um (7,630 um2) in the stock OpenROAD flow, and is
+placed beside the channel.
 
 Tester procedure
 ----------------

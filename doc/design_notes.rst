@@ -483,6 +483,21 @@ Simulation time of the drawn leaves
    node of the circuit, and the kit's model already puts the body's
    capacitance at the resistor's ends, so nothing is lost.
 
+Operating points at ss, 0 C
+   With every leaf extracted, Newton and its gmin and source stepping fail
+   at ss, 0 C in the model bench's transistor sweep, whose eight charges,
+   AC run and two noise runs each need an operating point of their own, and
+   every one falls back on the 1.5 ms power-up transient (about 4 minutes
+   each). The bench ran past its 30 minutes in the CI run of commit bc2379d
+   and gave no figure at that corner, and the whole CI run took CI_MINUTES
+   minutes against its aim of 30. The loop, shaper-loop and offsets benches
+   also fell back there (twice, twice and once) and still met their rows. Hints at the
+   exact operating point of ss, 0 C made Newton converge in a one-off run,
+   but hints that were exact for only part of the nodes failed or converged
+   in no order that a rule could follow, so no hint set serves every
+   corner. Not fixed yet: the sweep's charges are to share one operating
+   point.
+
 Attempts on rows still missed
 -----------------------------
 
@@ -551,6 +566,24 @@ model's shaper peak from the transistors' over eight charges from 3,000 to
    ss, 0 C, 2.997% at ss, 70 C, 1.69% at tt, 1.55% at ff, 0 C and 0.75% at
    ff, 70 C. Taking the gain from the band and the bandwidth from the
    step instead gave 1.85% at ss, 0 C but 6.09% at ff, 70 C.
+
+7. On the channel with every leaf drawn and extracted, the shaper's gain
+   stage as the weak-inversion transconductor that it is: the input
+   device's current, Ib exp(-vg / s), drives its load's output conductance,
+   so vg = -s ln(1 + ga / (A0 s)) and the stage's gain rises with the
+   pulse. A0 and s go through the small (3 nA) and the large (100 nA) step
+   of the shaper's block run. At ss, 70 C the fit gives A0 = 113.9 and s =
+   44 mV; at tt and at both ff corners the stage's DC gain does not rise
+   with the step, and the law falls back on a linear stage (s of 10 V). The
+   CI run of commit bc2379d reads 1.10% at tt, 0.94% at ff, 0 C, 1.13% at
+   ff, 70 C and 2.48% at ss, 70 C, where the model still reads high by
+   2.48% at 3,000 electrons and 0.92% at 90,000. At ss, 0 C the model bench
+   ran past its 30 minutes in CI (see "Operating points at ss, 0 C") and
+   gave no figure; ATTEMPT7_SSCOLD. The DC steps do not see what the
+   earlier runs found at the pulse's peak, a gain of 115 for 3,000 electrons
+   and 130 for 90,000 at ss, 0 C, so the law cannot follow that part of the
+   error. These runs changed the law and the drawn leaves together, so they
+   do not tell how much of the change against attempt 6 each one made.
 
 The error left at ss grows as the charge falls (at ss, 0 C, +3.31% at
 3,000 electrons and +1.4% above 50,000), and none of the CSA's parameters

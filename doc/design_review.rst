@@ -2,8 +2,10 @@ Design review
 =============
 
 The channel's plan was reviewed against the specification before any
-circuit was designed, and a second review of the plan added one more case. Each finding below names its failing case, the fix that the design
-carries, and the run that shows it closed. Figures are from the schematic, in
+circuit was designed, a second review of the plan added one more case, and
+the plan for drawing the whole channel was reviewed before its leaves were
+drawn (cases 17 to 20). Each finding below names its failing case, the fix
+that the design carries, and the run that shows it closed. Figures are from the schematic, in
 the CI run ``signoff run signoff/maaqfe.toml`` at the five corners, unless the
 row says otherwise.
 
@@ -178,3 +180,41 @@ other leaves schematic) unless the row says otherwise.
      - Budget CI from measured run times; merge fingers only if needed.
      - The whole CI run took 1,507 s (25.1 minutes) on 8 cores on a clean clone of commit fab5278, with one device for each finger and with the model, logic, flow and fault runs. A merged netlist was tried and dropped, because the kit's
        model gives a merged device less gate capacitance (design notes).
+   * - 17
+     - The kit's rhigh model puts a resistor's body capacitance at its two
+       ends, so the one-device R2 hid about 260 fF on vg and ga. Drawn in
+       segments, R2 spreads it along 2.74 MOhm, which acts like -43 fF
+       across C2: with R2 as ten segments in the schematic the pulse bench
+       read 325.9 mV at tt.
+     - shaped peak at tt, the model's own peak, charge gain at ff, 0 C
+     - The schematic holds R2, R1 and the bias filter's resistor as the
+       straight segments that are drawn, and C2's units grow from 75 to
+       90 fF.
+     - CI_R2
+   * - 18
+     - Once the shaper and bias_ref are drawn, the sign-off simulates their
+       extraction, so faults that patch only their netlists change nothing.
+     - the planted circuit faults are not caught
+     - The kick-gate fault patches layout/bias_ref.py as well as the netlist,
+       and the shaper's script draws the C2 units that its netlist lists;
+       each fault's build redraws its leaf.
+     - CI_FAULTS
+   * - 19
+     - Every leaf extracted one device for each finger would take the
+       channel from 288 to about 480 MOS, and CI past its 30 minutes.
+     - CI time
+     - The self-test's clock starts 1.7 us before test_en; bias_ref and
+       reset_bias are simulated from merged-finger netlists with all of
+       Magic's capacitance (``make merged``), which read the same start-up,
+       power-up and offsets at tt as one device a finger (design notes);
+       the pulse and supply-step benches set the threshold in a paused run.
+       The simulated channel holds 313 MOS.
+     - CI_TIME
+   * - 20
+     - The leaves' GDS files name their PCell variants alike, and same-named
+       cells merge when read into one layout.
+     - DRC and LVS of the channel, and its row
+     - Each leaf's script prefixes its sub-cells with the leaf's name, and
+       ``make gds`` compares every placed leaf with its own GDS by XOR.
+     - ``make gds``: the seven leaves equal by XOR; CI_CHANNEL
+

@@ -1,13 +1,23 @@
 """SG13G2 PCell drawing helpers"""
 
+import atexit
 import os
 import re
+import shutil
 import sys
+import tempfile
 
 _LIB = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path[:0] = [_LIB, os.path.join(_LIB, "pycell4klayout-api", "source", "python")]
 
 import pya  # noqa: E402
+
+# Give the kit's PCell library a temporary folder of this process's own: it writes and
+# deletes its preprocessed modules there by fixed names, so two drawings that start
+# together (the sign-off's fault builds) removed each other's files in the shared /tmp.
+tempfile.tempdir = tempfile.mkdtemp(prefix="sg13_pcells_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
+
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
 
 GRID = 0.005
