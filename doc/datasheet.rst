@@ -14,12 +14,13 @@ without a detector. The channel draws 75 uW at 1.2 V and needs no trim.
    :width: 80%
 
 The shaped pulse for 90,000 electrons from the 50 pF pixel at the five
-corners (extracted, ``make curves`` on commit 344e121, see "Main curves").
+corners (``make curves`` on commit 344e121, when only the CSA core was
+drawn and extracted, see "Main curves").
 
 Every figure here is tagged with the netlist that gave it. "Extracted" is
-the whole channel with the CSA core as Magic extracts it from the drawn
-layout (capacitance only) and the other blocks as schematics with estimated
-wire loads. "Model" is the Verilog-A model of the channel fitted at the same
+the channel with every leaf as Magic extracts it from its drawn layout
+(capacitance only), and "channel extracted" the whole drawn channel
+extracted flat, with the wiring between the leaves. "Model" is the Verilog-A model of the channel fitted at the same
 corner. "CI" is the sign-off run that CI makes on every landing
 (``signoff run signoff/maaqfe.toml``), on commit fab5278. The corners are tt
 (1.2 V, 27 C), ss at 0 C and 70 C (1.08 V) and ff at 0 C and 70 C (1.32 V).
@@ -121,23 +122,28 @@ the project's. Worst corner is given where a row holds at every corner.
      - Limit
      - Source
    * - shaped peak, 90,000 e-, 50 pF
-     - 301 mV
+     - 300.9 mV
      -
      - 285 to 315 mV at tt
      - extracted, CI (pulse)
    * - peaking time
-     - 1.006 us
+     - 1.029 us
      -
      - 0.9 to 1.1 us at tt
      - extracted, CI (pulse)
    * - charge gain at the peak
      - 20.9 mV/fC
-     - 19.3 (ss, 70 C), 22.0 (ff, 0 C)
+     - 19.07 (ss, 70 C), 22.15 (ff, 0 C)
      - 16.64 to 24.97 mV/fC
      - extracted, CI (pulse)
+   * - charge gain, the whole channel drawn
+     - 20.89 mV/fC
+     - 19.08 (ss, 70 C), 22.18 (ff, 0 C)
+     - 16.64 to 24.97 mV/fC
+     - channel extracted, CI (pulse of maaqfe_channel)
    * - baseline 10 us after 90,000 e-
      - 0.13% FS
-     - 0.43% (ss, 0 C)
+     - 0.46% (ss, 0 C)
      - at most 1%
      - extracted, CI (pulse)
    * - undershoot
@@ -146,28 +152,28 @@ the project's. Worst corner is given where a row holds at every corner.
      - below 2%
      - extracted, CI (pulse)
    * - nonlinearity, 3,000 to 90,000 e-
-     - 0.10% FS
-     - 0.23% (ff, 0 C)
+     - 0.07% FS
+     - 0.22% (ff, 0 C)
      - at most 3% (stretch 1%)
      - extracted, CI (linearity)
    * - ENC, 50 pF, estimated from .noise
-     - 2,047 e-
-     - 2,432 e- (ff, 70 C)
+     - 2,026 e-
+     - 2,412 e- (ff, 70 C)
      - at most 3,000 (stretch 2,000 at tt, missed)
      - extracted, CI (noise)
    * - CSA phase margin, 50 pF
-     - 97.1 deg
-     - 95.7 (ss, 0 C)
+     - 97.3 deg
+     - 96.0 (ss, 0 C)
      - at least 60
      - extracted, CI (loop)
    * - CSA phase margin, no detector
-     - 63.8 deg
-     - 61.3 (ss, 0 C)
+     - 63.9 deg
+     - 61.2 (ss, 0 C)
      - at least 45
      - extracted, CI (loop)
    * - shaper phase margin
-     - 103.7 deg
-     - 101.9 (ss, 0 C)
+     - 102.1 deg
+     - 99.7 (ss, 0 C)
      - at least 60
      - extracted, CI (shaper_loop)
    * - reference current after start-up
@@ -196,22 +202,22 @@ the project's. Worst corner is given where a row holds at every corner.
      - 0 (own)
      - extracted, CI (supply_step)
    * - recovery from a 10 mV supply step
-     - 4.3 us
-     - 6.2 us (ss, 0 C)
+     - 4.4 us
+     - 6.3 us (ss, 0 C)
      - at most 10 us (own)
      - extracted, CI (supply_step)
    * - discriminator hysteresis
-     - 5.3 mV
-     - 3.8 mV (ff, 70 C)
+     - 5.4 mV
+     - 3.9 mV (ff, 70 C)
      - 2.5 to 10 mV (own)
      - extracted, CI (offsets)
    * - model against transistors, shaper peak
-     - 1.69%
-     - 3.31% (ss, 0 C), missed
+     - 1.10%
+     - 2.48% (ss, 70 C); ss, 0 C not measured (time-out), open
      - at most 3%
      - model, CI (model)
    * - model's own peak, 90,000 e-
-     - 306.4 mV
+     - 304.3 mV
      -
      - 285 to 315 mV at tt (own)
      - model, CI (model)
@@ -243,23 +249,23 @@ Mismatch, 20 fixed-seed samples at tt on the extracted channel (CI):
      - sigma
      - limit
    * - discriminator input offset at the threshold in use
-     - -0.56 mV
-     - 1.22 mV
-     - 0.5 mV
+     - -2.01 mV
+     - 1.59 mV
+     -
      - within 6.67 mV (2,000 e-)
    * - shaped baseline
-     - 0.410 V
-     - 0.434 V
-     - 6.5 mV
+     - 0.411 V
+     - 0.437 V
+     -
      - 0.1 to 0.583 V
    * - baseline 10 us after 90,000 e-
-     - 0.04% FS
-     - 0.38% FS
+     - 0.01% FS
+     - 0.41% FS
      -
      - at most 1%
    * - undershoot
      - 0
-     - 0.25% FS
+     - 0.34% FS
      -
      - at most 2%
 
@@ -268,7 +274,9 @@ Main curves
 
 ``make curves`` runs the benches behind these plots with ``signoff sim`` and
 draws them with gnuplot (``scripts/plots.tcl``). The plots here come from its
-run on commit 344e121, on the extracted channel.
+run on commit 344e121, when only the CSA core was drawn and extracted and
+the other leaves were schematics. They have not been drawn again on the
+channel with every leaf extracted, which gave the figures in "Results".
 
 .. image:: linearity.png
    :width: 80%
@@ -334,7 +342,7 @@ Detector capacitance
 
 The charge gain falls as the pixel's capacitance grows, because the CSA's
 rise time grows with it (``cdet_gain`` bench, extracted, ``make user`` on
-commit USER_COMMIT, 90,000 electrons, peak found as the largest sample):
+commit bc2379d, 90,000 electrons, peak found as the largest sample):
 
 .. list-table::
    :header-rows: 1
@@ -400,7 +408,7 @@ Scintillator decay time
 
 A scintillator delivers its charge over its decay time, and the shaper,
 which peaks about 1 us after the event, collects only part of a slow
-decay. The ``decay`` bench (extracted, ``make user`` on commit USER_COMMIT)
+decay. The ``decay`` bench (extracted, ``make user`` on commit bc2379d)
 drives the pixel with a current that rises in 1 ns and decays
 exponentially, measures the charge delivered by integrating that current,
 and scales the peak to 90,000 electrons:
@@ -444,7 +452,7 @@ Supply rejection
 
 The detector's bias return is decoupled to VDD, so a supply step moves the
 whole input side together, but the shaper amplifies VDD in its own band.
-The ``psrr`` bench (extracted, ``make user`` on commit USER_COMMIT) gives
+The ``psrr`` bench (extracted, ``make user`` on commit bc2379d) gives
 the small-signal gain from VDD to ``shaped`` with the 50 pF pixel, and the
 move of ``shaped`` when both supplies rise by 10 mV in 100 ns:
 
@@ -493,7 +501,49 @@ filter VDD in that band.
 Detector leakage
 ----------------
 
-LEAKAGE_TEXT
+The reset carries the pixel's dark current through Mf, which saturates
+near I0, so the channel works up to a leakage of a few hundred pA. The
+``leakage`` bench (extracted, ``make user`` on commit bc2379d) steps the
+dark current from 10 pA to 1 nA (10, 50, 100, 150, 200, 250, 300, 400, 500,
+700 and 1,000 pA) and gives the largest step whose 90,000-electron peak
+lies within 1% of the peak at 10 pA, and the shaped baseline's shift from
+10 pA to that step:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14 14
+
+   * - Figure
+     - tt
+     - ss, 0 C
+     - ss, 70 C
+     - ff, 0 C
+     - ff, 70 C
+   * - largest leakage carried (pA)
+     - 300
+     - 250
+     - 300
+     - 300
+     - 400
+   * - peak there (mV)
+     - 300.1
+     - 284.5
+     - 274.8
+     - 319.2
+     - 295.5
+   * - baseline shift (mV per nA)
+     - 46
+     - 45
+     - 36
+     - 25
+     - 32
+
+Beyond that the peak falls fast: at tt it is 274.6 mV at 400 pA and
+174.0 mV at 1 nA. The pole-zero copy passes 20 times the leakage into R2,
+so the baseline moves by 25 to 46 mV per nA, and the threshold must be set
+from the baseline measured with the pixel attached. A pixel whose leakage
+at the temperature of use exceeds 250 pA needs a reset of more current than
+this revision has.
 
 Count rate
 ----------

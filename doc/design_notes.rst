@@ -488,8 +488,8 @@ Operating points at ss, 0 C
    at ss, 0 C in the model bench's transistor sweep, whose eight charges,
    AC run and two noise runs each need an operating point of their own, and
    every one falls back on the 1.5 ms power-up transient (about 4 minutes
-   each). The bench ran past its 30 minutes in the CI run of commit bc2379d
-   and gave no figure at that corner, and the whole CI run took CI_MINUTES
+   each). The bench ran past its 30 minutes in the CI run of commit 008965e
+   and gave no figure at that corner, and the whole CI run took 64.3
    minutes against its aim of 30. The loop, shaper-loop and offsets benches
    also fell back there (twice, twice and once) and still met their rows. Hints at the
    exact operating point of ss, 0 C made Newton converge in a one-off run,
@@ -575,11 +575,11 @@ model's shaper peak from the transistors' over eight charges from 3,000 to
    of the shaper's block run. At ss, 70 C the fit gives A0 = 113.9 and s =
    44 mV; at tt and at both ff corners the stage's DC gain does not rise
    with the step, and the law falls back on a linear stage (s of 10 V). The
-   CI run of commit bc2379d reads 1.10% at tt, 0.94% at ff, 0 C, 1.13% at
+   CI run of commit 008965e reads 1.10% at tt, 0.94% at ff, 0 C, 1.13% at
    ff, 70 C and 2.48% at ss, 70 C, where the model still reads high by
    2.48% at 3,000 electrons and 0.92% at 90,000. At ss, 0 C the model bench
    ran past its 30 minutes in CI (see "Operating points at ss, 0 C") and
-   gave no figure; ATTEMPT7_SSCOLD. The DC steps do not see what the
+   gave no figure, so this attempt's figure at that corner is not known. The DC steps do not see what the
    earlier runs found at the pulse's peak, a gain of 115 for 3,000 electrons
    and 130 for 90,000 at ss, 0 C, so the law cannot follow that part of the
    error. These runs changed the law and the drawn leaves together, so they

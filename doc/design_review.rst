@@ -190,7 +190,9 @@ other leaves schematic) unless the row says otherwise.
      - The schematic holds R2, R1 and the bias filter's resistor as the
        straight segments that are drawn, and C2's units grow from 75 to
        90 fF.
-     - CI_R2
+     - CI run: the pulse bench at tt on the extracted shaper reads 300.9 mV
+       and 1.029 us, and the charge gain 19.07 (ss, 70 C) to 22.15 mV/fC
+       (ff, 0 C)
    * - 18
      - Once the shaper and bias_ref are drawn, the sign-off simulates their
        extraction, so faults that patch only their netlists change nothing.
@@ -198,7 +200,8 @@ other leaves schematic) unless the row says otherwise.
      - The kick-gate fault patches layout/bias_ref.py as well as the netlist,
        and the shaper's script draws the C2 units that its netlist lists;
        each fault's build redraws its leaf.
-     - CI_FAULTS
+     - CI run of commit 008965e: all six fault entries of signoff/maaqfe.toml
+       caught; a one-off run of the C2 patch read 263.5 mV and 1.128 us at tt
    * - 19
      - Every leaf extracted one device for each finger would take the
        channel from 288 to about 480 MOS, and CI past its 30 minutes.
@@ -209,12 +212,14 @@ other leaves schematic) unless the row says otherwise.
        power-up and offsets at tt as one device a finger (design notes);
        the pulse and supply-step benches set the threshold in a paused run.
        The simulated channel holds 313 MOS.
-     - CI_TIME
+     - The CI run of commit 008965e took 64.3 minutes on 8 cores, over the
+       aim, because the model bench at ss, 0 C runs to its time-out (design
+       notes); still open
    * - 20
      - The leaves' GDS files name their PCell variants alike, and same-named
        cells merge when read into one layout.
      - DRC and LVS of the channel, and its row
      - Each leaf's script prefixes its sub-cells with the leaf's name, and
        ``make gds`` compares every placed leaf with its own GDS by XOR.
-     - ``make gds``: the seven leaves equal by XOR; CI_CHANNEL
+     - ``make gds``: the seven leaves equal by XOR; CI run, ``signoff run signoff/maaqfe_channel.toml``: DRC and LVS of the whole channel pass, and its charge gain on the channel extracted is 19.08 to 22.18 mV/fC at the five corners
 

@@ -38,8 +38,14 @@ once ``out`` has fallen far below the input.
 
 The shaper's one stage takes R1 from ``pz`` into its virtual ground, which
 idles V_g,off from the CSA input (this offset biases Mpz), and has R2 in
-parallel with C2 in feedback, with finite stage gain. The CR and RC time
-constants are R1 Cpz and R2 C2. The follower maps the stage output onto
+parallel with C2 in feedback. Its input device works in weak inversion
+and drives its load's output conductance, so the stage's input moves as
+
+   V_g = -s ln(1 + V_ga / (A_0 s))
+
+with A_0 the small-signal gain and s the input's slope n U_T. Where the
+stage's gain does not rise with its output, the fit takes s as 10 V, which
+makes the stage linear. The CR and RC time constants are R1 Cpz and R2 C2. The follower maps the stage output onto
 ``shaped`` as
 
    V_shaped = V_base + g_high V_ga - (g_high - g_low) V_knee (1 - exp(-V_ga / V_knee))
@@ -84,8 +90,9 @@ carried from one corner to another.
    * - I_in
      - reset current at the operating point
      - 26 pA
-   * - R1, R2, C2, stage gain
-     - current steps into ``pz`` (3, 50 and 100 nA)
+   * - R1, R2, C2, stage gain A_0 and slope s
+     - current steps into ``pz`` (3, 50 and 100 nA); A_0 and s through the
+       3 and 100 nA steps
      - 148.5 kOhm, 2.74 MOhm, 290 fF, 129
    * - follower law
      - the same three steps
@@ -152,11 +159,17 @@ to 90,000 electrons with 50 pF, and prints the largest difference of the peaks
      - 0.75
      - 0.67
 
-The agreement misses its limit of 3% at ss, 0 C, where the model reads high
-by 3.3% at 3,000 electrons and by 1.4% above 50,000. Six fits were tried;
-each is in "Design notes" (section "Attempts on rows still missed"), and the
-row stays open with its worst figure of 3.31%. Every record below uses the
-tt fit, where the model agrees within 1.69%.
+The agreement missed its limit of 3% at ss, 0 C, where the model read high
+by 3.3% at 3,000 electrons and by 1.4% above 50,000. With every leaf drawn
+and extracted, and the stage law above, the CI run of commit 008965e reads
+1.10% at tt, 0.94% at ff, 0 C, 1.13% at ff, 70 C and 2.48% at ss, 70 C
+(model peak at tt 304.3 mV against the transistors' 301.0 mV). At ss, 0 C
+the bench ran past its 30 minutes there, because each operating point of
+the transistor sweep falls back on the 1.5 ms power-up transient, and gave
+no figure. Seven fits were tried; each is in "Design notes" (section
+"Attempts on rows still missed"), and the row stays open. Every record
+below uses the tt fit of commit 6c961a5, where the model agreed within
+1.69%.
 
 Records
 -------

@@ -44,7 +44,7 @@ with its cause and fix, in "Design notes" (`doc/design_notes.rst`).
 
 Every figure below comes from the CI run (`make test`, which runs
 `signoff run` on `signoff/csa_core.toml`, `signoff/maaqfe_channel.toml` and
-`signoff/maaqfe.toml`) on a clean clone of commit bc2379d, at the five
+`signoff/maaqfe.toml`) on a clean clone of commit 008965e, at the five
 corners: tt (1.2 V, 27 C), ss at 0 C and 70 C (1.08 V), ff at 0 C and 70 C
 (1.32 V). "Extracted" means every leaf as Magic extracts it from its drawn
 layout (capacitance only, one device for each finger, bias_ref and
@@ -124,7 +124,7 @@ transistors within 1.10% at tt, 0.94% at ff, 0 C, 1.13% at ff, 70 C and
 2.48% at ss, 70 C. At ss, 0 C the model bench did not finish within its
 30 minutes, because every operating point of its transistor sweep there
 falls back on the 1.5 ms power-up transient, so that corner gave no figure
-in CI. MODEL_SSCOLD_SENTENCE Seven fits are recorded in "Design notes",
+in CI. Seven fits are recorded in "Design notes",
 and the row stays open in `signoff/pending`.
 
 The sequencer goes through the kit's stock OpenROAD flow with sg13g2_stdcell
@@ -143,26 +143,36 @@ wrong net in the reference, in the netlist and in `layout/bias_ref.py`
 counter counting both edges (caught by the logic bench), one
 feedback-capacitor unit without its via in the core (caught by the core's
 LVS), and the via between the shaper's pz pin and its track left out in the
-channel (caught by the channel's LVS). FAULT_SENTENCE The user's guide with
+channel (caught by the channel's LVS). The CI run caught all eight fault entries of the three configurations. The user's guide with
 the pin table, the tester procedure, the area and the answers to a user's
 next questions (detector leakage and capacitance, scintillator decay time,
 supply rejection) is "maaqfe datasheet" (`doc/datasheet.rst`).
 
-CI_TIME_PARAGRAPH
+The whole CI run took 3,857 s (64.3 minutes) on 8 cores for commit 008965e:
+3,383 s in the channel's spec check and 357 s for its six fault entries,
+and under 2 minutes for the core's and the drawn channel's configurations.
+It ends in SIGNOFF PASS for csa_core and maaqfe_channel, and in SIGNOFF
+OPEN for maaqfe, whose one open item is the model row of `signoff/pending`.
+It misses its aim of 30 minutes: the model bench at ss, 0 C runs until its
+30-minute time-out, because every operating point of its transistor sweep
+falls back on the 1.5 ms power-up transient ("Design notes", section
+"Operating points at ss, 0 C").
 
 ## Use
 
 ```
 make pulse     # the whole channel at typical on one 90,000-electron event: peak, peaking time, hit
-make test      # unit tests, the logic build, the layout and both sign-off runs (CI)
+make test      # unit tests, the logic build, the layouts and the three sign-off runs (CI)
 ```
 
 `make bench BENCH=noise CORNER=ff_hot` runs one bench at one corner, and
 `make corners BENCH=loop` one bench at every corner. Outside CI:
 
 ```
-make gds         # build/gds/csa_core.gds from layout/csa_core.py (every bench target makes it first)
-make layout_png  # redraws doc/layout.png from that GDS
+make gds         # every leaf's GDS and the channel's in build/gds, and the XOR of each placed leaf
+make merged      # the merged-finger netlists of bias_ref and reset_bias that the benches simulate
+make layout_png  # redraws doc/layout.png, the CSA core
+make channel_png # redraws doc/channel.png, the whole channel
 make enc         # redraws the input-device sweep in doc/enc_sweep.png
 make drift       # the shaped baseline at 0, 27 and 70 C and at 1.08, 1.2 and 1.32 V, tt
 make curves      # the datasheet's plots (pulse at the corners, linearity, ENC, CSA loop) from bench runs
@@ -171,6 +181,7 @@ make model       # compiles the Verilog-A model with OpenVAF into build/model
 make records     # the model's records: linearity, count rate, a burst, the self-test's false-fail rate
 make flow        # the sequencer through the stock OpenROAD flow, into build/flow
 make crossings   # each block's shortest bench at the corners between the sign-off's (JOBS=6 for six at once)
+make user        # dark current, supply rejection, decay time and detector capacitance at every corner
 ```
 
 The detector's bias return must be decoupled to VDD, not to ground: the CSA
