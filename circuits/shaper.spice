@@ -31,7 +31,7 @@ XMSK ga ib VSS VSS sg13_lv_nmos w=5u l=16u ng=5
 * CSA's charge loss, the follower's gain (near 0.85 with its body effect) and the
 * ballistic deficit of the CSA rise. R2's body capacitance, spread along its
 * segments, acts like about -43 fF across C2, so the units are 15 fF larger than
-* the 75 fF that a one-device R2 needed (0.62 us either way).
+* the 75 fF that a one-device R2 needed.
 XCF1 vg fb cap_cmim w=7.7u l=7.7u
 XCF2 vg fb cap_cmim w=7.7u l=7.7u
 XCF3 vg fb cap_cmim w=7.7u l=7.7u

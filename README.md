@@ -50,7 +50,8 @@ corners: tt (1.2 V, 27 C), ss at 0 C and 70 C (1.08 V), ff at 0 C and 70 C
 layout (capacitance only, one device for each finger, bias_ref and
 reset_bias with their fingers merged again); "channel extracted" is the
 whole drawn channel extracted flat, wiring between the leaves included. Only
-the kit's logic buffers of the benches' tester side stay schematics. No
+the kit's standard cells (the injection drivers inside inject, and the
+buffers on the benches' tester side) are simulated from the kit's netlists. No
 figure is trimmed.
 
 | figure | bench | netlist | tt | worst corner | limit |
