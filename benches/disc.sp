@@ -22,7 +22,8 @@ VIBIAS pout ib 0
 VTHRESH thresh 0 {vth}
 RTHRESH thresh inn 10k
 
-* sweep a slow triangle, then step 20 mV either side of the threshold
+* sweep a 1 mV/us triangle, then step 20 mV either side of the threshold
+* (the trip points read on the triangle include the delay at small overdrive)
 VSIGNAL signal 0 PWL(0 {vth - span} 5u {vth - span} 65u {vth + span} 125u {vth - span}
 + 127u {vth - overdrive} 130u {vth - overdrive} 130.001u {vth + overdrive}
 + 140u {vth + overdrive} 140.001u {vth - overdrive} 150u {vth - overdrive})

@@ -28,7 +28,9 @@ Xbs inj_small 0 VTST 0 sg13g2_buf_1
 Xbb inj_big 0 VTST 0 sg13g2_buf_1
 
 * discriminator under test, its threshold and a 60 mV triangle on its input
-* 1 mV/us up and down, slow against its 100 ns delay
+* 1 mV/us up and down. Each trip point read on the ramp includes the
+* discriminator's delay at small overdrive, so the hysteresis read here is a
+* 1 mV/us figure and grows with the ramp rate; a slower input sees less.
 Xbias2 VDD 0 ib_csa2 ib_shaper2 ib_disc2 ib_reset2 bias_ref
 Xdisc2 VDD VDDD 0 ib_disc2 inp2 inn2 hit2 disc
 Xload2 hit_load2 hit2 VDDD 0 sg13g2_inv_1

@@ -83,7 +83,9 @@ Pins
    * - hit
      - logic out
      - Discriminator output at VDDD levels, high while ``shaped`` is above
-       ``vth``, with 5.3 mV of hysteresis at tt (3.8 to 6.9 mV).
+       ``vth``, with 5.3 mV of hysteresis at tt (3.8 to 6.9 mV) for an
+       input moving at 1 mV/us. A slower input sees less, because each trip
+       point includes the discriminator's delay near threshold.
    * - test_level
      - analog in
      - Level to which the injection plates step. At 0.1 V the small
@@ -206,7 +208,7 @@ the project's. Worst corner is given where a row holds at every corner.
      - 6.3 us (ss, 0 C)
      - at most 10 us (own)
      - extracted, CI (supply_step)
-   * - discriminator hysteresis
+   * - discriminator hysteresis, 1 mV/us ramp
      - 5.4 mV
      - 3.9 mV (ff, 70 C)
      - 2.5 to 10 mV (own)

@@ -498,6 +498,19 @@ Operating points at ss, 0 C
    corner. Not fixed yet: the sweep's charges are to share one operating
    point.
 
+Hysteresis read on a ramp
+   The offsets bench reads the discriminator's trip points on a triangle of
+   1 mV/us, and its comment called that slow against the discriminator's
+   100 ns delay. That delay is the one at 20 mV of overdrive; near its trip
+   point the discriminator answers much more slowly, so each trip point read
+   on the ramp includes the delay at small overdrive, and the hysteresis
+   figure grows with the ramp rate. The datasheet and the README gave the
+   figure with no rate, as if it were the quasi-static hysteresis that a
+   slow sweep of the input or of vth finds, which is smaller. Fix: the
+   bench's comment, the datasheet, the README, the model guide and the rows'
+   descriptions name the 1 mV/us ramp. No bench of the project reads the
+   quasi-static figure. The rows' band of 2.5 to 10 mV is unchanged.
+
 Attempts on rows still missed
 -----------------------------
 

@@ -121,7 +121,7 @@ other leaves schematic) unless the row says otherwise.
      - chatter on slow crossings
      - The offsets bench sweeps a discriminator at the baseline plus 20,000
        electrons at every corner.
-     - offsets: 5.3 mV at tt, 3.8 mV at ff, 70 C to 5.6 mV at ss, 0 C (extracted core, CI run); row disc_hysteresis_in_use (2.5 to 10 mV)
+     - offsets, on a 1 mV/us ramp: 5.3 mV at tt, 3.8 mV at ff, 70 C to 5.6 mV at ss, 0 C (extracted core, CI run); row disc_hysteresis_in_use (2.5 to 10 mV)
    * - 10
      - The beta multiplier starts by itself, so a start-up device with its
        drain on the wrong node changes nothing and the planned start-up

@@ -75,7 +75,7 @@ figure is trimmed.
 | power-up to within 1% of the settled peak | powerup | extracted | 440 us | 640 us (ss, 0 C) | at most 2 ms (own row) |
 | false hits on a 10 mV supply step | supply_step | extracted | 0 | 0 | 0 (own row) |
 | recovery after a 10 mV supply step | supply_step | extracted | | 6.3 us (ss, 0 C) | at most 10 us (own row) |
-| discriminator hysteresis at the threshold in use | offsets | extracted | | 3.9 mV (ff, 70 C) | 2.5 to 10 mV (own row) |
+| discriminator hysteresis, 1 mV/us ramp, at the threshold in use | offsets | extracted | | 3.9 mV (ff, 70 C) | 2.5 to 10 mV (own row) |
 | channel area | drc, lvs (maaqfe_channel.toml) | layout | 74,703 um2 (196.0 by 381.1 um) | | |
 | CSA core area | drc, lvs (csa_core.toml) | layout | 19,717 um2 (194.7 by 101.3 um) | | |
 | model's shaper peak against the transistors', 3,000 to 90,000 e- | model | model fitted on extracted | 1.10% | 2.48% (ss, 70 C); ss, 0 C not measured | at most 3% |
@@ -98,7 +98,7 @@ pulse benches; the self-test ran 10 samples and counted 10 and 0 in each):
 | input minus reset_bias's replica | -1.3 mV | 2.9 mV | within 24.6 mV (n UT ln 2 halves or doubles I0) |
 | input minus the shaper's virtual ground (Mpz bias) | -0.3 mV | 1.7 mV | within 18 mV (UT ln 2) |
 | discriminator input offset at the threshold in use | -2.01 mV | 1.59 mV | within 6.67 mV (2,000 electrons) |
-| discriminator hysteresis at the threshold in use | 4.1 mV | 6.5 mV | 2.5 to 10 mV |
+| discriminator hysteresis, 1 mV/us ramp, at the threshold in use | 4.1 mV | 6.5 mV | 2.5 to 10 mV |
 | shaped baseline | 0.411 V | 0.437 V | 0.1 to 0.583 V |
 | baseline 10 us after 90,000 e- | 0.01% FS | 0.41% FS | at most 1% |
 | undershoot | 0 | 0.34% FS | at most 2% |
