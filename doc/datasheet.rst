@@ -22,7 +22,7 @@ the channel with every leaf as Magic extracts it from its drawn layout
 (capacitance only), and "channel extracted" the whole drawn channel
 extracted flat, with the wiring between the leaves. "Model" is the Verilog-A model of the channel fitted at the same
 corner. "CI" is the sign-off run that CI makes on every landing
-(``signoff run signoff/maaqfe.toml``), on commit fab5278. The corners are tt
+(``signoff run signoff/maaqfe.toml``), on commit 008965e. The corners are tt
 (1.2 V, 27 C), ss at 0 C and 70 C (1.08 V) and ff at 0 C and 70 C (1.32 V).
 The ENC is an estimate from ngspice's .noise, since ngspice's devices are
 silent in transient.
@@ -83,9 +83,12 @@ Pins
    * - hit
      - logic out
      - Discriminator output at VDDD levels, high while ``shaped`` is above
-       ``vth``, with 5.3 mV of hysteresis at tt (3.8 to 6.9 mV) for an
-       input moving at 1 mV/us. A slower input sees less, because each trip
-       point includes the discriminator's delay near threshold.
+       ``vth``, with 5.4 mV of hysteresis at tt (3.9 mV at ff, 70 C, and
+       4.1 to 6.5 mV over mismatch at tt) for an input moving at 1 mV/us
+       (extracted, CI). A slower input sees less, because each trip point
+       includes the discriminator's delay near threshold: 4.3 mV at tt and
+       2.9 mV at ff, 70 C for 0.2 mV/us (extracted, one-off runs of the
+       offsets deck with a slower ramp, outside CI, on commit 4ada84c).
    * - test_level
      - analog in
      - Level to which the injection plates step. At 0.1 V the small

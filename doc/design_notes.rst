@@ -506,10 +506,37 @@ Hysteresis read on a ramp
    on the ramp includes the delay at small overdrive, and the hysteresis
    figure grows with the ramp rate. The datasheet and the README gave the
    figure with no rate, as if it were the quasi-static hysteresis that a
-   slow sweep of the input or of vth finds, which is smaller. Fix: the
-   bench's comment, the datasheet, the README, the model guide and the rows'
-   descriptions name the 1 mV/us ramp. No bench of the project reads the
-   quasi-static figure. The rows' band of 2.5 to 10 mV is unchanged.
+   slow sweep of the input or of vth finds, which is smaller. One-off runs
+   of the CI run's offsets decks (extracted, commit 4ada84c, outside CI)
+   with only the ramp slowed read:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - ramp
+        - tt
+        - ff, 70 C
+      * - 1 mV/us (the bench)
+        - 5.44 mV
+        - 3.93 mV
+      * - 0.2 mV/us
+        - 4.29 mV
+        - 2.86 mV
+      * - 0.05 mV/us
+        - not run
+        - 2.49 mV
+
+   From 1 to 0.2 mV/us each trip point at tt moves 0.57 mV towards the
+   other, which is about 0.7 us of delay if the delay were the same at both
+   rates. Fix: the bench's comment, the datasheet, the
+   README, the model guide and the rows' descriptions name the 1 mV/us
+   ramp, and the datasheet gives the 0.2 mV/us figures. The rows' band of
+   2.5 to 10 mV and their ramp are unchanged. Not fixed: the band's lower
+   limit is three times the 0.84 mV rms at ``shaped`` with no detector, a
+   margin against chatter on slow crossings, and at ff, 70 C the
+   0.05 mV/us figure (2.49 mV) already falls below it, so the quasi-static
+   hysteresis there does not hold that margin although the row, read at
+   1 mV/us, passes. No bench of the project reads the quasi-static figure.
 
 Attempts on rows still missed
 -----------------------------

@@ -115,8 +115,9 @@ time scale is therefore higher than the transistors'.
 
 The discriminator's trip, hysteresis (5 mV), tanh width (0.2 mV) and lag
 (50 ns) are fixed values, not fits: the model's discriminator only has to
-decide at the threshold, and the transistor discriminator's hysteresis of
-3.8 to 6.9 mV, read on a 1 mV/us ramp, is judged on transistors.
+decide at the threshold, and the transistor discriminator's hysteresis,
+3.9 mV (ff, 70 C) to 6.5 mV (a mismatch sample at tt) read on a 1 mV/us ramp
+(extracted, CI run of commit 008965e), is judged on transistors.
 
 The bench then runs the model and the transistors on eight charges from 3,000
 to 90,000 electrons with 50 pF, and prints the largest difference of the peaks

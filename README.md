@@ -117,6 +117,16 @@ electrons). Two attempts are counted in "Design notes": M1 at 25 uA, and
 longer shaping time constants, which reached 2,002 electrons but spent most
 of the margin of the peaking-time and baseline rows and were not kept.
 
+The discriminator's hysteresis rows read the trip points on a 1 mV/us ramp,
+and each trip point includes the discriminator's delay near threshold, so a
+slower input sees less. One-off runs of the offsets decks with a slower ramp
+(extracted, commit 4ada84c, outside CI) read 4.29 mV at tt and 2.86 mV at
+ff, 70 C for 0.2 mV/us, and 2.49 mV at ff, 70 C for 0.05 mV/us. The last is
+below the rows' 2.5 mV, three times the 0.84 mV rms at `shaped` with no
+detector, so at ff, 70 C the quasi-static hysteresis does not hold that
+margin against chatter on slow crossings, although the row passes at
+1 mV/us. This is open ("Hysteresis read on a ramp" in "Design notes").
+
 The Verilog-A model (`model/maaqfe_channel.va`, "The channel model" in
 `doc/model.rst`) is fitted at each corner from block runs of the same
 extracted netlists, and now takes the shaper's gain stage as a
