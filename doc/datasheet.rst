@@ -22,7 +22,8 @@ the channel with every leaf as Magic extracts it from its drawn layout
 (capacitance only), and "channel extracted" the whole drawn channel
 extracted flat, with the wiring between the leaves. "Model" is the Verilog-A model of the channel fitted at the same
 corner. "CI" is the sign-off run that CI makes on every landing
-(``signoff run signoff/maaqfe.toml``), on commit 008965e. The corners are tt
+(``signoff run signoff/maaqfe.toml``), on commit 008965e; the model's
+agreement at ss, 0 C is from the CI run of commit 4e6fe17. The corners are tt
 (1.2 V, 27 C), ss at 0 C and 70 C (1.08 V) and ff at 0 C and 70 C (1.32 V).
 The ENC is an estimate from ngspice's .noise, since ngspice's devices are
 silent in transient.
@@ -218,7 +219,7 @@ the project's. Worst corner is given where a row holds at every corner.
      - extracted, CI (offsets)
    * - model against transistors, shaper peak
      - 1.10%
-     - 2.48% (ss, 70 C); ss, 0 C not measured (time-out), open
+     - 3.52% (ss, 0 C), open
      - at most 3%
      - model, CI (model)
    * - model's own peak, 90,000 e-

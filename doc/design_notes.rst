@@ -484,13 +484,16 @@ Simulation time of the drawn leaves
    capacitance at the resistor's ends, so nothing is lost.
 
 Operating points at ss, 0 C
-   With every leaf extracted, Newton and its gmin and source stepping fail
-   at ss, 0 C in the model bench's transistor sweep, whose eight charges,
-   AC run and two noise runs each need an operating point of their own, and
-   every one falls back on the 1.5 ms power-up transient (about 4 minutes
-   each). The bench ran past its 30 minutes in the CI run of commit 008965e
-   and gave no figure at that corner, and the whole CI run took 64.3
-   minutes against its aim of 30. The loop, shaper-loop and offsets benches
+   With every leaf extracted, in the CI run of commit 008965e, Newton and
+   its gmin and source stepping failed at ss, 0 C in the model bench's
+   transistor sweep, whose eight charges, AC run and two noise runs each
+   need an operating point of their own, and every one fell back on the
+   1.5 ms power-up transient (about 4 minutes each). The bench ran past its
+   30 minutes there and was stopped, and that whole CI run took 64.3
+   minutes against its aim of 30. In the CI runs of commits 4ada84c and
+   4e6fe17, on the same circuits, the bench finished at that corner and
+   read 3.52%, over the 3% limit; those CI runs took 38.7 and 42.4 minutes.
+   The loop, shaper-loop and offsets benches
    also fell back there (twice, twice and once) and still met their rows. Hints at the
    exact operating point of ss, 0 C made Newton converge in a one-off run,
    but hints that were exact for only part of the nodes failed or converged
@@ -617,9 +620,8 @@ model's shaper peak from the transistors' over eight charges from 3,000 to
    with the step, and the law falls back on a linear stage (s of 10 V). The
    CI run of commit 008965e reads 1.10% at tt, 0.94% at ff, 0 C, 1.13% at
    ff, 70 C and 2.48% at ss, 70 C, where the model still reads high by
-   2.48% at 3,000 electrons and 0.92% at 90,000. At ss, 0 C the model bench
-   ran past its 30 minutes in CI (see "Operating points at ss, 0 C") and
-   gave no figure, so this attempt's figure at that corner is not known. The DC steps do not see what the
+   2.48% at 3,000 electrons and 0.92% at 90,000. At ss, 0 C it reads
+   3.52%, over the 3% limit (CI run of commit 4e6fe17). The DC steps do not see what the
    earlier runs found at the pulse's peak, a gain of 115 for 3,000 electrons
    and 130 for 90,000 at ss, 0 C, so the law cannot follow that part of the
    error. These runs changed the law and the drawn leaves together, so they
@@ -648,8 +650,9 @@ same tau2 for 10 mV and 180 mV at ga (1.151 and 1.145 us). A model that
 meets the row at ss would need the CSA's frequency-dependent gain, which
 the AC run shows, and the shaper stage's small-signal response at the low
 baseline of ss (0.20 V at 0 C), in more detail than one pole, one stage gain
-and one tau2 give. The row is left open with its best figure, 3.31% at ss,
-0 C (after the input-capacitance correction of the review, which moved it
+and one tau2 give. The row is left open. Its figure on the drawn channel is
+attempt 7's, 3.52% at ss, 0 C; attempt 6 read 3.31% there on the extracted
+core (after the input-capacitance correction of the review, which moved it
 from 3.29%).
 
 Budgets against the first cut

@@ -165,10 +165,9 @@ by 3.3% at 3,000 electrons and by 1.4% above 50,000. With every leaf drawn
 and extracted, and the stage law above, the CI run of commit 008965e reads
 1.10% at tt, 0.94% at ff, 0 C, 1.13% at ff, 70 C and 2.48% at ss, 70 C
 (model peak at tt 304.3 mV against the transistors' 301.0 mV). At ss, 0 C
-the bench ran past its 30 minutes there, because each operating point of
-the transistor sweep falls back on the 1.5 ms power-up transient, and gave
-no figure. Seven fits were tried; each is in "Design notes" (section
-"Attempts on rows still missed"), and the row stays open. Every record
+it reads 3.52%, over the 3% limit (CI run of commit 4e6fe17). Seven fits
+were tried; each is in "Design notes" (section "Attempts on rows still
+missed"), and the row stays open. Every record
 below uses the tt fit of commit 6c961a5, where the model agreed within
 1.69%.
 

@@ -46,7 +46,8 @@ Every figure below comes from the CI run (`make test`, which runs
 `signoff run` on `signoff/csa_core.toml`, `signoff/maaqfe_channel.toml` and
 `signoff/maaqfe.toml`) on a clean clone of commit 008965e, at the five
 corners: tt (1.2 V, 27 C), ss at 0 C and 70 C (1.08 V), ff at 0 C and 70 C
-(1.32 V). "Extracted" means every leaf as Magic extracts it from its drawn
+(1.32 V). The model's agreement at ss, 0 C alone is from the CI run of
+commit 4e6fe17. "Extracted" means every leaf as Magic extracts it from its drawn
 layout (capacitance only, one device for each finger, bias_ref and
 reset_bias with their fingers merged again); "channel extracted" is the
 whole drawn channel extracted flat, wiring between the leaves included. Only
@@ -78,7 +79,7 @@ figure is trimmed.
 | discriminator hysteresis, 1 mV/us ramp, at the threshold in use | offsets | extracted | | 3.9 mV (ff, 70 C) | 2.5 to 10 mV (own row) |
 | channel area | drc, lvs (maaqfe_channel.toml) | layout | 74,703 um2 (196.0 by 381.1 um) | | |
 | CSA core area | drc, lvs (csa_core.toml) | layout | 19,717 um2 (194.7 by 101.3 um) | | |
-| model's shaper peak against the transistors', 3,000 to 90,000 e- | model | model fitted on extracted | 1.10% | 2.48% (ss, 70 C); ss, 0 C not measured | at most 3% |
+| model's shaper peak against the transistors', 3,000 to 90,000 e- | model | model fitted on extracted | 1.10% | 3.52% (ss, 0 C), open | at most 3% |
 | model's own peak, 90,000 e- | model | model | 304.3 mV | | 285 to 315 mV at tt (own row) |
 | self-test logic: failures, unknown outputs | logic | Icarus, and d_cosim on the model | 0, 0 | no corner | 0, 0 |
 | sequencer: routing violations | flow | OpenROAD | 0 | no corner | 0 |
@@ -130,12 +131,10 @@ margin against chatter on slow crossings, although the row passes at
 The Verilog-A model (`model/maaqfe_channel.va`, "The channel model" in
 `doc/model.rst`) is fitted at each corner from block runs of the same
 extracted netlists, and now takes the shaper's gain stage as a
-weak-inversion transconductor. In the CI run it agrees with the
-transistors within 1.10% at tt, 0.94% at ff, 0 C, 1.13% at ff, 70 C and
-2.48% at ss, 70 C. At ss, 0 C the model bench did not finish within its
-30 minutes, because every operating point of its transistor sweep there
-falls back on the 1.5 ms power-up transient, so that corner gave no figure
-in CI. Seven fits are recorded in "Design notes",
+weak-inversion transconductor. It agrees with the transistors within
+1.10% at tt, 0.94% at ff, 0 C, 1.13% at ff, 70 C and 2.48% at ss, 70 C
+(CI run of commit 008965e). At ss, 0 C it reads 3.52%, over the 3% limit
+(CI run of commit 4e6fe17). Seven fits are recorded in "Design notes",
 and the row stays open in `signoff/pending`.
 
 The sequencer goes through the kit's stock OpenROAD flow with sg13g2_stdcell
@@ -164,10 +163,12 @@ The whole CI run took 3,857 s (64.3 minutes) on 8 cores for commit 008965e:
 and under 2 minutes for the core's and the drawn channel's configurations.
 It ends in SIGNOFF PASS for csa_core and maaqfe_channel, and in SIGNOFF
 OPEN for maaqfe, whose one open item is the model row of `signoff/pending`.
-It misses its aim of 30 minutes: the model bench at ss, 0 C runs until its
-30-minute time-out, because every operating point of its transistor sweep
-falls back on the 1.5 ms power-up transient ("Design notes", section
-"Operating points at ss, 0 C").
+It missed its aim of 30 minutes: in that run the model bench at ss, 0 C
+ran until its 30-minute time-out, because every operating point of its
+transistor sweep fell back on the 1.5 ms power-up transient ("Design
+notes", section "Operating points at ss, 0 C"). The CI runs of commits
+4ada84c and 4e6fe17 took 38.7 and 42.4 minutes, still over the aim, and in
+both that bench finished at ss, 0 C.
 
 ## Use
 
