@@ -493,6 +493,10 @@ Operating points at ss, 0 C
    minutes against its aim of 30. In the CI runs of commits 4ada84c and
    4e6fe17, on the same circuits, the bench finished at that corner and
    read 3.52%, over the 3% limit; those CI runs took 38.7 and 42.4 minutes.
+   In the CI run of commit 361e3ea (59.0 minutes) every operating point fell
+   back again, about 3 minutes each, and the bench was stopped after five of
+   its eight charges. Whether that corner gives a figure thus depends on the
+   machine's load.
    The loop, shaper-loop and offsets benches
    also fell back there (twice, twice and once) and still met their rows. Hints at the
    exact operating point of ss, 0 C made Newton converge in a one-off run,

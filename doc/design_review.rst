@@ -212,10 +212,9 @@ other leaves schematic) unless the row says otherwise.
        power-up and offsets at tt as one device a finger (design notes);
        the pulse and supply-step benches set the threshold in a paused run.
        The simulated channel holds 313 MOS.
-     - The CI run of commit 4e6fe17 took 42.4 minutes on 8 cores, over the
-       aim, and its model bench finished at ss, 0 C (3.52%); in the run of
-       commit 008965e (64.3 minutes) that bench ran to its time-out; still
-       open
+     - The CI run of commit 361e3ea took 59.0 minutes on 8 cores, over the
+       aim: the model bench at ss, 0 C ran to its time-out, as in that of
+       008965e; in that of 4e6fe17 (42.4 minutes) it finished; still open
    * - 20
      - The leaves' GDS files name their PCell variants alike, and same-named
        cells merge when read into one layout.
