@@ -486,17 +486,18 @@ Simulation time of the drawn leaves
 Operating points at ss, 0 C
    With every leaf extracted, in the CI run of commit 008965e, Newton and
    its gmin and source stepping failed at ss, 0 C in the model bench's
-   transistor sweep, whose eight charges, AC run and two noise runs each
-   need an operating point of their own, and every one fell back on the
-   1.5 ms power-up transient (about 4 minutes each). The bench ran past its
-   30 minutes there and was stopped, and that whole CI run took 64.3
+   transistor sweep, whose op, AC run, two noise runs and eight charges
+   each need an operating point of their own (twelve), and every one fell
+   back on the 1.5 ms power-up transient (about 4 minutes each). The bench
+   ran past its 30 minutes there and was stopped, and that whole CI run took 64.3
    minutes against its aim of 30. In the CI runs of commits 4ada84c and
    4e6fe17, on the same circuits, the bench finished at that corner and
    read 3.52%, over the 3% limit; those CI runs took 38.7 and 42.4 minutes.
-   In the CI run of commit 361e3ea (59.0 minutes) every operating point fell
-   back again, about 3 minutes each, and the bench was stopped after five of
-   its eight charges. Whether that corner gives a figure thus depends on the
-   machine's load.
+   In the CI runs of commits 361e3ea and e9d0f87 (59.0 and 55.7 minutes)
+   every operating point fell back again, about 3 minutes each, and the
+   bench was stopped after five of its eight charges: twelve fallbacks at
+   3 minutes do not fit in 30. Whether that corner gives a figure thus
+   depends on how fast the machine that runs CI takes each fallback.
    The loop, shaper-loop and offsets benches
    also fell back there (twice, twice and once) and still met their rows. Hints at the
    exact operating point of ss, 0 C made Newton converge in a one-off run,

@@ -168,8 +168,8 @@ ran until its 30-minute time-out, because every operating point of its
 transistor sweep fell back on the 1.5 ms power-up transient ("Design
 notes", section "Operating points at ss, 0 C"). The CI runs of commits
 4ada84c and 4e6fe17 took 38.7 and 42.4 minutes, still over the aim, and in
-both that bench finished at ss, 0 C; in that of commit 361e3ea (59.0
-minutes) it ran to its time-out again.
+both that bench finished at ss, 0 C; in those of commits 361e3ea and
+e9d0f87 (59.0 and 55.7 minutes) it ran to its time-out again.
 
 ## Use
 
