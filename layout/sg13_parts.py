@@ -8,7 +8,8 @@ from sg13_draw import METALS, Box, microns, read_subckt, snap
 # Spacings used below (um); the kit's rule names in brackets
 LINE_W, LINE_PITCH = 0.3, 0.6    # Metal2 lines beside a row of units (M2.a, M2.b with room)
 UNIT_GAP = 1.0                   # Activ to Activ in a row of upright units: room for a gate contact
-MIM_GAP = 1.41                   # MIM to MIM: Metal5 0.6 past each MIM (MIM.c) and 0.21 apart (M5.b)
+MIM_GAP = 1.44                   # MIM to MIM: Metal5 0.6 past each MIM (MIM.c) and 0.24 apart, the space
+                                 # beside plates wider than 0.39 um over a run above 1 um (M5.e)
 STRAP = 1.64                     # TopMetal1 straps at their minimum width (TM1.a)
 WELL_EDGE = 1.4                  # NWell past a tap's Activ, so that its nBuLay lies inside the
                                  # nBuLay that the deck derives 1 um inside a wide NWell (NBL.b)

@@ -21,6 +21,7 @@ SEGMENT_GAP = 1.0    # poly to poly: SalBlock and EXTBlock of neighbours stay ap
 ISLAND_GAP = 4.0     # MIM to MIM under C2's row, for the top plates' island (TM1.b to the ring's plates)
 TRACK_PITCH = 0.8
 PIN_W = 0.8
+X_VSS = 0.5          # the VSS pin's line, at the left edge
 
 
 # ---- resistors ----
@@ -201,6 +202,10 @@ class Shaper:
         msf = d["XMSF"]
         self.sf = sf = fingers(c, "nmos", msf, 2.0, y_ga + 0.40, msf.pins, "bottom")
         self.x_shaped = snap(sf.x2 + 1.0)
+        # the follower's substrate tie, on the VSS pin's line at its left: the NMOS row's ties
+        # alone leave its far end over 20 um from a tie (LU.b)
+        tie = c.pcell("ptap1", {"w": "1u", "l": "1u"}, X_VSS - 0.5, snap(sf.act.cy - 0.5)).bbox("Activ")
+        stack(c, "Metal1", "Metal3", snap(tie.cx), snap(tie.cy))
         drains = {"nb": ib, "np": vbp, "sk": ga, "ss": shaped}
         order = symmetric([("nb", mnb.units(unit)), ("np", mnp.units(unit)), ("sk", msk.units(unit)),
                            ("ss", mss.units(unit))])
@@ -276,7 +281,7 @@ class Shaper:
             via12(c, snap(left.cx), y)
             via12(c, snap(right.cx), y)
             c.rect("Metal2", left.cx - 0.2, y - 0.2, right.cx + 0.2, y + 0.2)
-            pad_to(c, left, 0.5)
+            pad_to(c, left, X_VSS)
         self.y_top_dummy = snap(pads[-1][0].cy)
 
     def wires(self):
@@ -352,7 +357,7 @@ class Shaper:
         x_ring = snap(mim.cx)
         riser(c, x_ring, snap(mim.y2 + 0.3), "Metal5", t[vss], "Metal2")
         c.rect("Metal2", 0.3, t[vss] - 0.2, x_ring, t[vss] + 0.2)
-        stack(c, "Metal2", "Metal3", 0.5, t[vss])
+        stack(c, "Metal2", "Metal3", X_VSS, t[vss])
 
     def pins(self):
         c, nm = self.c, self.nm
@@ -364,7 +369,7 @@ class Shaper:
             c.rect("Metal3", x - PIN_W / 2, y_from, x + PIN_W / 2, edge)
             c.label("Metal3", net, x, edge - 0.4 if up else edge + 0.4)
 
-        pin(self.vss, 0.5, self.y_top_dummy, False)
+        pin(self.vss, X_VSS, self.y_top_dummy, False)
         pin(self.vdd, self.x_vdd, self.t[self.vdd], False)
         pin(self.shaped, self.x_shaped, self.sf.bus.cy, False)
         line = nm.get(self.ib, "Metal2")
