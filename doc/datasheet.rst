@@ -594,7 +594,7 @@ Area
    :width: 50%
 
 The channel is drawn whole as one hard macro (``make gds``, picture by
-``make channel_png``): 196.0 by 381.1 um, 74,703 um2, clean in DRC and LVS
+``make channel_png``): 196.3 by 381.1 um, 74,818 um2, clean in DRC and LVS
 in ``signoff run signoff/maaqfe_channel.toml``. Its width is the channel
 pitch of an array. ``in`` is on the bottom edge, toward the pixel;
 ``shaped``, ``vth``, ``hit``, ``inj_small``, ``inj_big`` and ``test_level``
@@ -610,11 +610,11 @@ places and the couplings of the digital nets to the input.
      - Outline (um)
      - Area (um2)
    * - csa_core
-     - 194.7 by 101.3
-     - 19,717
+     - 194.9 by 101.3
+     - 19,741
    * - shaper
-     - 190.2 by 67.7
-     - 12,880
+     - 190.3 by 67.7
+     - 12,889
    * - bias_filter
      - 186.9 by 53.6
      - 10,018

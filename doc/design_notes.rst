@@ -546,6 +546,28 @@ Hysteresis read on a ramp
    hysteresis there does not hold that margin although the row, read at
    1 mV/us, passes. No bench of the project reads the quasi-static figure.
 
+Space beside wide lines and reach of substrate ties
+   The kit's rules M3.e and M5.e ask 0.24 um of space beside a line wider
+   than 0.39 um over a run of more than 1 um, and LU.b asks every part of
+   N+ Activ outside an n-well to lie within 20 um of a substrate tie.
+   Neighbouring cap_cmim units' Metal5 bottom plates were 0.21 um apart
+   (the plain space, M5.b) in 233 places of csa_core's array; csa_core's
+   0.4 um Metal3 risers of hiz and VDD by XMSN were 0.22 um apart over
+   17 um; and the shaper's source follower XMSF had no tie of its own, so
+   part of its N+ Activ lay 20.04 um from the NMOS row's ties. Sign-off's
+   DRC, the kit's KLayout decks, flags none of these, and CI holds no other
+   check of them. Fix: MIM units 1.44 um apart, their plates 0.24 um (the
+   array grows to 80.8 by 85.7 um, the core to 194.9 by 101.3 um); VDD's
+   riser at the right end of XMSN's drain line, 0.30 um from hiz's; and a
+   1 um ptap1 at XMSF's left on the VSS pin's line. A one-off KLayout
+   script outside the project, with the three rules read as written (a
+   space check on each merged metal, and each part of N+ Activ against the
+   ties grown by 20 um), finds none of them on commit 85e3042 in csa_core,
+   the shaper, the channel or two channels side by side. On that commit
+   the extracted core's no-detector margin reads 0.1 to 0.2 degrees higher
+   at each corner than on the commit before it, and its wiring 898 fF
+   against 907 fF.
+
 Attempts on rows still missed
 -----------------------------
 

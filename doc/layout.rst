@@ -115,8 +115,8 @@ the drawing alike.
 Size and extraction
 -------------------
 
-From ``signoff run signoff/csa_core.toml`` (M1 with 76 fingers, M2 with 28
-units of 2 um):
+From ``signoff run signoff/csa_core.toml`` on commit 85e3042 (M1 with 76
+fingers, M2 with 28 units of 2 um):
 
 .. list-table::
    :header-rows: 1
@@ -124,29 +124,29 @@ units of 2 um):
    * - figure
      - value
    * - outline (csa_core.area_um2)
-     - 194.7 um by 101.3 um, 19,717 um2
+     - 194.9 um by 101.3 um, 19,741 um2
    * - capacitor array
-     - 80.6 um by 85.5 um
+     - 80.8 um by 85.7 um
    * - extracted devices
      - 163 MOS (12 of them dummies), 83 MIM (32 of them dummies)
    * - wiring capacitance (csa_core.wiring_fF)
-     - 872 fF in 78 capacitors
+     - 898 fF in 100 capacitors
 
 Couplings to the input in the extracted netlist (``signoff extract
 signoff/csa_core.toml csa_core``): 64 fF to VDD and 14 fF to VSS, 19 fF to
-fold (M1's gate bar beside its drains), 5.7 fF to pz (mostly the two Cf
+fold (M1's gate bar beside its drains), 5.8 fF to pz (mostly the two Cf
 units' top plates beside Cpz top plates), 2.7 fF to plate_big and 0.4 fF to
 plate_small (0.45 fF and 0.41 fF for each injection unit), and 1.6 fF to fb.
 Next to Cf (200 fF) the input's coupling to pz is 2.9%. ``fb`` and ``out``
-share 17 fF; the channel joins the two.
+share 16 fF; the channel joins the two.
 
 CSA loop on the extracted core
 ------------------------------
 
 The row ``csa_loop_no_detector_extracted`` of ``signoff run
-signoff/csa_core.toml`` in the CI run of commit 6a11715, with the
-schematic's margins from ``signoff sim signoff/csa_core.toml csa_loop
---schematic`` on commit ef2930d (the same circuit) for comparison:
+signoff/csa_core.toml`` on commit 85e3042, with the schematic's margins
+from ``signoff sim signoff/csa_core.toml csa_loop --schematic`` on the same
+commit for comparison:
 
 .. list-table::
    :header-rows: 1
@@ -158,31 +158,31 @@ schematic's margins from ``signoff sim signoff/csa_core.toml csa_loop
      - margin, schematic (deg)
    * - tt
      - 10.0
-     - 63.8
+     - 64.1
      - 11.2
-     - 67.8
+     - 68.0
    * - ss, 0 C
      - 9.5
-     - 61.3
+     - 61.5
      - 10.7
-     - 65.6
+     - 65.9
    * - ss, 70 C
      - 9.0
-     - 62.1
+     - 62.4
      - 10.2
-     - 66.2
+     - 66.5
    * - ff, 0 C
-     - 10.7
-     - 66.2
+     - 10.6
+     - 66.6
      - 11.9
-     - 69.7
+     - 69.9
    * - ff, 70 C
      - 9.7
-     - 67.0
+     - 67.4
      - 10.9
-     - 70.0
+     - 70.2
 
-The wiring lowers the crossing by 10 to 11% and the margin by 3.0 to 4.3
+The wiring lowers the crossing by 10 to 12% and the margin by 2.9 to 4.4
 degrees; the limit is 45 degrees.
 
 The channel benches simulate Magic's netlist as it is extracted, one device
@@ -280,12 +280,12 @@ the core's pins, the injection plates from the core's pins to the top row,
 
 ``VDD`` and ``VSS`` are 2 um Metal3 straps across the whole width in every
 gap where a leaf has a supply pin, joined by one 2 um Metal4 vertical each
-along the channel's sides (``VDD`` at x = 0.3 to 2.3 um, ``VSS`` at 193.7 to
-195.7 um). ``VDDD`` is a strap of its own in the top gap, for ``disc`` and
+along the channel's sides (``VDD`` at x = 0.3 to 2.3 um, ``VSS`` at 194.0 to
+196.0 um). ``VDDD`` is a strap of its own in the top gap, for ``disc`` and
 ``inject`` only. Every strap reaches both side edges, so channels placed
-side by side at a pitch of 196 um join their supplies by abutment. Two
-channels side by side were run through the kit's three KLayout decks with
-the settings that sign-off uses, with no violation.
+side by side at a pitch of 196.3 um join their supplies by abutment. Two
+channels side by side (commit 85e3042) were run through the kit's three
+KLayout decks with the settings that sign-off uses, with no violation.
 
 Sign-off's LVS merges R2's ten series segments, which would leave R2's nine
 joins unnamed in the flat extraction. The top cell therefore labels them
@@ -340,7 +340,7 @@ Sign-off of the extracted channel
 ---------------------------------
 
 The figures in this section come from ``signoff run
-signoff/maaqfe_channel.toml`` on commit d2f444d, which extracts the whole
+signoff/maaqfe_channel.toml`` on commit 85e3042, which extracts the whole
 channel flat from its GDS (capacitance only) and simulates that netlist.
 
 .. list-table::
@@ -349,13 +349,13 @@ channel flat from its GDS (capacitance only) and simulates that netlist.
    * - figure
      - value
    * - outline (maaqfe_channel.area_um2)
-     - 196.0 um by 381.1 um, 74,703 um2
+     - 196.3 um by 381.1 um, 74,818 um2
    * - DRC, LVS
      - no violation; 248 devices and 10 ports match
    * - extracted devices
      - 538 MOS and 101 MIM, one device for each finger and unit
    * - wiring capacitance (maaqfe_channel.wiring_fF)
-     - 3,046 fF in 835 capacitors
+     - 3,038 fF in 835 capacitors
    * - planted fault (``tests/faults/channel_via.patch``)
      - caught by LVS: the shaper's ``pz`` pin left without its via to the
        ``pz`` track
@@ -373,24 +373,24 @@ Its limits are 16.64 to 24.97 mV/fC.
      - charge gain (mV/fC)
    * - tt
      - 301.3
-     - 1.034
-     - 20.89
+     - 1.033
+     - 20.90
    * - ss, 0 C
      - 285.7
      - 1.392
-     - 19.81
+     - 19.82
    * - ss, 70 C
      - 275.1
-     - 1.252
+     - 1.251
      - 19.08
    * - ff, 0 C
-     - 319.8
-     - 0.799
-     - 22.18
+     - 319.9
+     - 0.798
+     - 22.19
    * - ff, 70 C
-     - 292.9
+     - 293.1
      - 0.730
-     - 20.31
+     - 20.32
 
 Couplings to the input
 ----------------------
@@ -429,6 +429,6 @@ rounded. The same netlist has no coupling either from a digital net to
 an analog net are 0.31 fF to ``shaped`` and 0.30 fF to ``vth``, where their
 pins cross the ``VDDD`` strap in the top gap. ``in`` itself couples to
 nothing that the channel draws: its couplings are those of the extracted
-core (64 fF to ``VDD``, 19 fF to ``fold``, 14 fF to ``VSS``, 5.9 fF to
+core (64 fF to ``VDD``, 19 fF to ``fold``, 14 fF to ``VSS``, 5.8 fF to
 ``pz``, 2.7 fF each to ``plate_big`` and to ``out``, which the channel joins
 to ``fb``).

@@ -28,7 +28,7 @@ so the kit's model computes its junction areas and perimeters, and every long
 resistor is written as the straight segments that are drawn. Every leaf is
 drawn by a short script of its own in `layout/` (KLayout Python on the kit's
 PCells), and `layout/maaqfe_channel.py` places the seven leaves and joins
-them into the channel, one hard macro of 196.0 by 381.1 um with `in` on the
+them into the channel, one hard macro of 196.3 by 381.1 um with `in` on the
 edge toward the pixel. Every channel bench simulates Magic's extraction of
 every leaf: one device for each finger, except bias_ref and reset_bias, whose
 fingers are merged again with all of Magic's capacitance kept (`make
