@@ -53,7 +53,8 @@ signoff: logic gds merged
 
 pending:
 	@echo "Open items (signoff/pending):"
-	@grep -vE '^\s*(#|$$)' signoff/pending
+	@test -f signoff/pending
+	@grep -vE '^\s*(#|$$)' signoff/pending || echo "none"
 
 # M1 sizing sweep and its plot
 enc:

@@ -93,7 +93,8 @@ so a crossing near 11 MHz leaves about 55 degrees before the boost doublet's
 lead is counted. The compensation C_L = 0.3 pF (cap_cmim to VDD) sets that
 crossing. A larger C_L buys margin with no detector but slows the rise with
 the detector by the same factor, and the peaking time at tt was already
-1.06 us on the first cut (1.006 us now, extracted core, CI run).
+1.06 us on the first cut (1.028 us now, every leaf extracted, CI run of
+commit 85e3042).
 
 With 50 pF at the input the crossing falls by (C_det + C0) / C0, about 18, so
 the CSA rises with a time constant near 250 ns (537 ns from 10% to 90% at tt,
@@ -103,8 +104,8 @@ and the margin is close to 90 degrees.
 Crossings and margins from the loop bench
 -----------------------------------------
 
-From ``signoff run signoff/maaqfe.toml`` in the CI run of commit 6a11715,
-the whole channel with the CSA core extracted, each corner:
+From ``signoff run signoff/maaqfe.toml`` in the CI run of commit 85e3042,
+the whole channel with every leaf extracted, each corner:
 
 .. list-table::
    :header-rows: 1
@@ -116,34 +117,34 @@ the whole channel with the CSA core extracted, each corner:
      - margin, no detector (deg)
    * - tt
      - 0.73
-     - 97.1
+     - 97.3
      - 10.0
-     - 63.8
+     - 64.1
    * - ss, 0 C
      - 0.69
-     - 95.7
+     - 96.0
      - 9.5
-     - 61.3
+     - 61.4
    * - ss, 70 C
      - 0.64
-     - 96.4
+     - 96.5
      - 9.0
-     - 62.1
+     - 62.3
    * - ff, 0 C
-     - 0.80
-     - 98.3
-     - 10.7
-     - 66.2
+     - 0.79
+     - 98.5
+     - 10.6
+     - 66.5
    * - ff, 70 C
-     - 0.69
-     - 103.2
+     - 0.68
+     - 103.4
      - 9.7
-     - 67.0
+     - 67.3
 
 The boost loop, probed between the ports ``boost`` and ``casc`` by
-``benches/boost_loop.sp``, crosses at 1.09 to 1.54 MHz with 89.2 to 89.6
-degrees with the detector and at 1.18 to 1.62 MHz with 86.1 to 86.7 degrees
-without it (the same CI run, extracted core), below the estimate above.
+``benches/boost_loop.sp``, crosses at 1.08 to 1.51 MHz with 89.3 to 89.6
+degrees with the detector and at 1.16 to 1.59 MHz with 86.2 to 86.7 degrees
+without it (the same CI run), below the estimate above.
 
 The bench's margins with no detector are 6 to 12 degrees above the pole
 estimate, which leaves out the phase lead of the boost loop's doublet. The

@@ -22,8 +22,7 @@ the channel with every leaf as Magic extracts it from its drawn layout
 (capacitance only), and "channel extracted" the whole drawn channel
 extracted flat, with the wiring between the leaves. "Model" is the Verilog-A model of the channel fitted at the same
 corner. "CI" is the sign-off run that CI makes on every landing
-(``signoff run signoff/maaqfe.toml``), on commit 008965e; the model's
-agreement at ss, 0 C is from the CI run of commit 4e6fe17. The corners are tt
+(``signoff run signoff/maaqfe.toml``), on commit 85e3042. The corners are tt
 (1.2 V, 27 C), ss at 0 C and 70 C (1.08 V) and ff at 0 C and 70 C (1.32 V).
 The ENC is an estimate from ngspice's .noise, since ngspice's devices are
 silent in transient.
@@ -75,7 +74,7 @@ Pins
        ground turns a 64 uV supply step into a 20,000-electron event.
    * - shaped
      - analog out
-     - Shaped pulse on a baseline near 0.43 V at tt (0.41 to 0.43 V over
+     - Shaped pulse on a baseline near 0.43 V at tt (0.41 to 0.44 V over
        mismatch, 0.20 V at ss, 0 C). Rated into 1 pF.
    * - vth
      - analog in
@@ -128,28 +127,28 @@ the project's. Worst corner is given where a row holds at every corner.
      - Limit
      - Source
    * - shaped peak, 90,000 e-, 50 pF
-     - 300.9 mV
+     - 301.3 mV
      -
      - 285 to 315 mV at tt
      - extracted, CI (pulse)
    * - peaking time
-     - 1.029 us
+     - 1.028 us
      -
      - 0.9 to 1.1 us at tt
      - extracted, CI (pulse)
    * - charge gain at the peak
      - 20.9 mV/fC
-     - 19.07 (ss, 70 C), 22.15 (ff, 0 C)
+     - 19.08 (ss, 70 C), 22.16 (ff, 0 C)
      - 16.64 to 24.97 mV/fC
      - extracted, CI (pulse)
    * - charge gain, the whole channel drawn
-     - 20.89 mV/fC
-     - 19.08 (ss, 70 C), 22.18 (ff, 0 C)
+     - 20.90 mV/fC
+     - 19.08 (ss, 70 C), 22.19 (ff, 0 C)
      - 16.64 to 24.97 mV/fC
      - channel extracted, CI (pulse of maaqfe_channel)
    * - baseline 10 us after 90,000 e-
-     - 0.13% FS
-     - 0.46% (ss, 0 C)
+     - 0.23% FS
+     - 0.45% (ss, 0 C)
      - at most 1%
      - extracted, CI (pulse)
    * - undershoot
@@ -158,13 +157,13 @@ the project's. Worst corner is given where a row holds at every corner.
      - below 2%
      - extracted, CI (pulse)
    * - nonlinearity, 3,000 to 90,000 e-
-     - 0.07% FS
-     - 0.22% (ff, 0 C)
+     - 0.08% FS
+     - 0.22% (ss, 0 C)
      - at most 3% (stretch 1%)
      - extracted, CI (linearity)
    * - ENC, 50 pF, estimated from .noise
-     - 2,026 e-
-     - 2,412 e- (ff, 70 C)
+     - 2,025 e-
+     - 2,413 e- (ff, 70 C)
      - at most 3,000 (stretch 2,000 at tt, missed)
      - extracted, CI (noise)
    * - CSA phase margin, 50 pF
@@ -173,8 +172,8 @@ the project's. Worst corner is given where a row holds at every corner.
      - at least 60
      - extracted, CI (loop)
    * - CSA phase margin, no detector
-     - 63.9 deg
-     - 61.2 (ss, 0 C)
+     - 64.1 deg
+     - 61.4 (ss, 0 C)
      - at least 45
      - extracted, CI (loop)
    * - shaper phase margin
@@ -208,7 +207,7 @@ the project's. Worst corner is given where a row holds at every corner.
      - 0 (own)
      - extracted, CI (supply_step)
    * - recovery from a 10 mV supply step
-     - 4.4 us
+     - 4.5 us
      - 6.3 us (ss, 0 C)
      - at most 10 us (own)
      - extracted, CI (supply_step)
@@ -218,12 +217,12 @@ the project's. Worst corner is given where a row holds at every corner.
      - 2.5 to 10 mV (own)
      - extracted, CI (offsets)
    * - model against transistors, shaper peak
-     - 1.10%
-     - 3.52% (ss, 0 C), open
+     - 0.84%
+     - 2.71% (ss, 0 C)
      - at most 3%
      - model, CI (model)
    * - model's own peak, 90,000 e-
-     - 304.3 mV
+     - 303.8 mV
      -
      - 285 to 315 mV at tt (own)
      - model, CI (model)
@@ -255,23 +254,23 @@ Mismatch, 20 fixed-seed samples at tt on the extracted channel (CI):
      - sigma
      - limit
    * - discriminator input offset at the threshold in use
-     - -2.01 mV
+     - -2.02 mV
      - 1.59 mV
      -
      - within 6.67 mV (2,000 e-)
    * - shaped baseline
-     - 0.411 V
-     - 0.437 V
+     - 0.407 V
+     - 0.438 V
      -
      - 0.1 to 0.583 V
    * - baseline 10 us after 90,000 e-
-     - 0.01% FS
-     - 0.41% FS
+     - 0.03% FS
+     - 0.39% FS
      -
      - at most 1%
    * - undershoot
      - 0
-     - 0.34% FS
+     - 0.13% FS
      -
      - at most 2%
 

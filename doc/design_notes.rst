@@ -503,8 +503,13 @@ Operating points at ss, 0 C
    exact operating point of ss, 0 C made Newton converge in a one-off run,
    but hints that were exact for only part of the nodes failed or converged
    in no order that a rule could follow, so no hint set serves every
-   corner. Not fixed yet: the sweep's charges are to share one operating
-   point.
+   corner. On commit 85e3042, whose layout is in "Space beside wide lines
+   and reach of substrate ties", Newton finds every operating point of the
+   model bench at ss, 0 C: the bench took under 2 minutes there in that
+   commit's CI run and 67 s in a one-off ``signoff sim`` of it at that
+   corner. Nothing in the bench guards this: the sweep's charges still
+   each need an operating point of their own, and the fallback remains
+   if Newton fails again.
 
 Hysteresis read on a ramp
    The offsets bench reads the discriminator's trip points on a triangle of
@@ -568,8 +573,8 @@ Space beside wide lines and reach of substrate ties
    at each corner than on the commit before it, and its wiring 898 fF
    against 907 fF.
 
-Attempts on rows still missed
------------------------------
+Attempts on missed rows
+-----------------------
 
 ENC at typical, stretch goal of 2,000 electrons (the first cut gave 2,280):
 
@@ -645,17 +650,21 @@ model's shaper peak from the transistors' over eight charges from 3,000 to
    of the shaper's block run. At ss, 70 C the fit gives A0 = 113.9 and s =
    44 mV; at tt and at both ff corners the stage's DC gain does not rise
    with the step, and the law falls back on a linear stage (s of 10 V). The
-   CI run of commit 008965e reads 1.10% at tt, 0.94% at ff, 0 C, 1.13% at
-   ff, 70 C and 2.48% at ss, 70 C, where the model still reads high by
-   2.48% at 3,000 electrons and 0.92% at 90,000. At ss, 0 C it reads
-   3.52%, over the 3% limit (CI run of commit 4e6fe17). The DC steps do not see what the
+   CI run of commit 008965e read 1.10% at tt, 0.94% at ff, 0 C, 1.13% at
+   ff, 70 C and 2.48% at ss, 70 C, and that of commit 4e6fe17 3.52% at
+   ss, 0 C, over the 3% limit. On commit 85e3042, whose layout is in
+   "Space beside wide lines and reach of substrate ties", the CI run reads
+   0.84% at tt, 1.21% at ff, 0 C, 1.12% at ff, 70 C, 2.46% at ss, 70 C and
+   2.71% at ss, 0 C, every operating point found by Newton, and the row is
+   met; at ss, 0 C the model reads high by 2.71% at 3,000 electrons and
+   0.87% at 90,000. The DC steps do not see what the
    earlier runs found at the pulse's peak, a gain of 115 for 3,000 electrons
    and 130 for 90,000 at ss, 0 C, so the law cannot follow that part of the
    error. These runs changed the law and the drawn leaves together, so they
    do not tell how much of the change against attempt 6 each one made.
 
-The error left at ss grows as the charge falls (at ss, 0 C, +3.31% at
-3,000 electrons and +1.4% above 50,000), and none of the CSA's parameters
+The error left at ss by attempt 6 grows as the charge falls (at ss, 0 C,
++3.31% at 3,000 electrons and +1.4% above 50,000), and none of the CSA's parameters
 moves it: one-off runs of the model bench's decks at ss, 0 C outside CI,
 with the CSA's internal nodes brought out to ports in a scratch copy of the
 model, changed the open-loop gain, the bandwidth, an output resistance, a
@@ -674,13 +683,14 @@ the event the transistors' shaped output still holds 0.734 of its peak for
 small charge, arise between pz and ga (0.729 against 0.714 at ga, while pz
 holds 0.188 for both), whereas the shaper's step responses give nearly the
 same tau2 for 10 mV and 180 mV at ga (1.151 and 1.145 us). A model that
-meets the row at ss would need the CSA's frequency-dependent gain, which
-the AC run shows, and the shaper stage's small-signal response at the low
-baseline of ss (0.20 V at 0 C), in more detail than one pole, one stage gain
-and one tau2 give. The row is left open. Its figure on the drawn channel is
-attempt 7's, 3.52% at ss, 0 C; attempt 6 read 3.31% there on the extracted
-core (after the input-capacitance correction of the review, which moved it
-from 3.29%).
+follows the transistors closer at ss would need the CSA's
+frequency-dependent gain, which the AC run shows, and the shaper stage's
+small-signal response at the low baseline of ss (0.20 V at 0 C), in more
+detail than one pole, one stage gain and one tau2 give. On the drawn
+channel of commit 85e3042 the row is met with 0.29 points to spare at
+ss, 0 C (2.71%, attempt 7's law); attempt 6 read 3.31% there on the
+extracted core (after the input-capacitance correction of the review,
+which moved it from 3.29%).
 
 Budgets against the first cut
 -----------------------------

@@ -212,14 +212,14 @@ other leaves schematic) unless the row says otherwise.
        power-up and offsets at tt as one device a finger (design notes);
        the pulse and supply-step benches set the threshold in a paused run.
        The simulated channel holds 313 MOS.
-     - The CI run of commit 361e3ea took 59.0 minutes on 8 cores, over the
-       aim: the model bench at ss, 0 C ran to its time-out, as in that of
-       008965e; in that of 4e6fe17 (42.4 minutes) it finished; still open
+     - The CI run of commit 85e3042 took 41.1 minutes on 8 cores, over the
+       aim; the model bench at ss, 0 C, which ran to its time-out in those
+       of 008965e and 361e3ea, took under 2 minutes; still open
    * - 20
      - The leaves' GDS files name their PCell variants alike, and same-named
        cells merge when read into one layout.
      - DRC and LVS of the channel, and its row
      - Each leaf's script prefixes its sub-cells with the leaf's name, and
        ``make gds`` compares every placed leaf with its own GDS by XOR.
-     - ``make gds``: the seven leaves equal by XOR; CI run, ``signoff run signoff/maaqfe_channel.toml``: DRC and LVS of the whole channel pass, and its charge gain on the channel extracted is 19.08 to 22.18 mV/fC at the five corners
+     - ``make gds``: the seven leaves equal by XOR; CI run, ``signoff run signoff/maaqfe_channel.toml``: DRC and LVS of the whole channel pass, and its charge gain on the channel extracted is 19.08 to 22.19 mV/fC at the five corners (commit 85e3042)
 

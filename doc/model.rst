@@ -117,7 +117,7 @@ The discriminator's trip, hysteresis (5 mV), tanh width (0.2 mV) and lag
 (50 ns) are fixed values, not fits: the model's discriminator only has to
 decide at the threshold, and the transistor discriminator's hysteresis,
 3.9 mV (ff, 70 C) to 6.5 mV (a mismatch sample at tt) read on a 1 mV/us ramp
-(extracted, CI run of commit 008965e), is judged on transistors.
+(extracted, CI run of commit 85e3042), is judged on transistors.
 
 The bench then runs the model and the transistors on eight charges from 3,000
 to 90,000 electrons with 50 pF, and prints the largest difference of the peaks
@@ -160,14 +160,15 @@ to 90,000 electrons with 50 pF, and prints the largest difference of the peaks
      - 0.75
      - 0.67
 
-The agreement missed its limit of 3% at ss, 0 C, where the model read high
-by 3.3% at 3,000 electrons and by 1.4% above 50,000. With every leaf drawn
-and extracted, and the stage law above, the CI run of commit 008965e reads
-1.10% at tt, 0.94% at ff, 0 C, 1.13% at ff, 70 C and 2.48% at ss, 70 C
-(model peak at tt 304.3 mV against the transistors' 301.0 mV). At ss, 0 C
-it reads 3.52%, over the 3% limit (CI run of commit 4e6fe17). Seven fits
-were tried; each is in "Design notes" (section "Attempts on rows still
-missed"), and the row stays open. Every record
+With only the CSA core drawn, the agreement missed its limit of 3% at
+ss, 0 C, where the model read high by 3.3% at 3,000 electrons and by 1.4%
+above 50,000. With every leaf drawn and extracted, and the stage law above,
+the CI run of commit 85e3042 reads 0.84% at tt, 1.21% at ff, 0 C, 1.12% at
+ff, 70 C, 2.46% at ss, 70 C and 2.71% at ss, 0 C, within the limit at every
+corner (model peak at tt 303.8 mV against the transistors' 301.2 mV). At
+ss, 0 C the model still reads high by 2.71% at 3,000 electrons and by 0.87%
+at 90,000. Seven fits were tried; each is in "Design notes" (section
+"Attempts on missed rows"). Every record
 below uses the tt fit of commit 6c961a5, where the model agreed within
 1.69%.
 

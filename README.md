@@ -44,10 +44,9 @@ with its cause and fix, in "Design notes" (`doc/design_notes.rst`).
 
 Every figure below comes from the CI run (`make test`, which runs
 `signoff run` on `signoff/csa_core.toml`, `signoff/maaqfe_channel.toml` and
-`signoff/maaqfe.toml`) on a clean clone of commit 008965e, at the five
+`signoff/maaqfe.toml`) on a clean clone of commit 85e3042, at the five
 corners: tt (1.2 V, 27 C), ss at 0 C and 70 C (1.08 V), ff at 0 C and 70 C
-(1.32 V). The model's agreement at ss, 0 C alone is from the CI run of
-commit 4e6fe17. "Extracted" means every leaf as Magic extracts it from its drawn
+(1.32 V). "Extracted" means every leaf as Magic extracts it from its drawn
 layout (capacitance only, one device for each finger, bias_ref and
 reset_bias with their fingers merged again); "channel extracted" is the
 whole drawn channel extracted flat, wiring between the leaves included. Only
@@ -57,16 +56,16 @@ figure is trimmed.
 
 | figure | bench | netlist | tt | worst corner | limit |
 |---|---|---|---|---|---|
-| shaped peak, 90,000 e- | pulse | extracted | 301.0 mV | | 285 to 315 mV at tt |
-| peaking time | pulse | extracted | 1.029 us | | 0.9 to 1.1 us at tt |
-| charge gain | pulse | extracted | 20.9 mV/fC | 19.07 (ss, 70 C), 22.15 (ff, 0 C) | 16.64 to 24.97 mV/fC |
-| charge gain, whole channel drawn | pulse (maaqfe_channel.toml) | channel extracted | 20.89 mV/fC | 19.08 (ss, 70 C), 22.18 (ff, 0 C) | 16.64 to 24.97 mV/fC |
-| baseline 10 us after 90,000 e- | pulse | extracted | 0.11% FS | 0.46% (ss, 0 C) | at most 1% |
+| shaped peak, 90,000 e- | pulse | extracted | 301.3 mV | | 285 to 315 mV at tt |
+| peaking time | pulse | extracted | 1.028 us | | 0.9 to 1.1 us at tt |
+| charge gain | pulse | extracted | 20.9 mV/fC | 19.08 (ss, 70 C), 22.16 (ff, 0 C) | 16.64 to 24.97 mV/fC |
+| charge gain, whole channel drawn | pulse (maaqfe_channel.toml) | channel extracted | 20.90 mV/fC | 19.08 (ss, 70 C), 22.19 (ff, 0 C) | 16.64 to 24.97 mV/fC |
+| baseline 10 us after 90,000 e- | pulse | extracted | 0.23% FS | 0.45% (ss, 0 C) | at most 1% |
 | undershoot | pulse | extracted | 0 | 0 | at most 2% |
-| nonlinearity, 3,000 to 90,000 e- | linearity | extracted | 0.07% FS | 0.22% (ff, 0 C) | at most 3% (stretch 1%) |
-| ENC, 50 pF, estimated from .noise | noise | extracted | 2,026 e- | 2,412 e- (ff, 70 C) | at most 3,000 (stretch 2,000 at tt, missed) |
+| nonlinearity, 3,000 to 90,000 e- | linearity | extracted | 0.08% FS | 0.22% (ss, 0 C) | at most 3% (stretch 1%) |
+| ENC, 50 pF, estimated from .noise | noise | extracted | 2,025 e- | 2,413 e- (ff, 70 C) | at most 3,000 (stretch 2,000 at tt, missed) |
 | CSA phase margin, 50 pF | loop | extracted | | 96.0 deg (ss, 0 C) | at least 60 |
-| CSA phase margin, no detector | loop | extracted | | 61.2 deg (ss, 0 C) | at least 45 |
+| CSA phase margin, no detector | loop | extracted | | 61.4 deg (ss, 0 C) | at least 45 |
 | boost loop phase margin, 50 pF | boost_loop | extracted | | 89.3 deg (ss, 0 C) | at least 45 (own row) |
 | boost loop phase margin, no detector | boost_loop | extracted | | 86.2 deg (ff, 70 C) | at least 45 (own row) |
 | shaper phase margin | shaper_loop | extracted | | 99.7 deg (ss, 0 C) | at least 60 |
@@ -77,10 +76,10 @@ figure is trimmed.
 | false hits on a 10 mV supply step | supply_step | extracted | 0 | 0 | 0 (own row) |
 | recovery after a 10 mV supply step | supply_step | extracted | | 6.3 us (ss, 0 C) | at most 10 us (own row) |
 | discriminator hysteresis, 1 mV/us ramp, at the threshold in use | offsets | extracted | | 3.9 mV (ff, 70 C) | 2.5 to 10 mV (own row) |
-| channel area | drc, lvs (maaqfe_channel.toml) | layout | 74,703 um2 (196.0 by 381.1 um) | | |
-| CSA core area | drc, lvs (csa_core.toml) | layout | 19,717 um2 (194.7 by 101.3 um) | | |
-| model's shaper peak against the transistors', 3,000 to 90,000 e- | model | model fitted on extracted | 1.10% | 3.52% (ss, 0 C), open | at most 3% |
-| model's own peak, 90,000 e- | model | model | 304.3 mV | | 285 to 315 mV at tt (own row) |
+| channel area | drc, lvs (maaqfe_channel.toml) | layout | 74,818 um2 (196.3 by 381.1 um) | | |
+| CSA core area | drc, lvs (csa_core.toml) | layout | 19,741 um2 (194.9 by 101.3 um) | | |
+| model's shaper peak against the transistors', 3,000 to 90,000 e- | model | model fitted on extracted | 0.84% | 2.71% (ss, 0 C) | at most 3% |
+| model's own peak, 90,000 e- | model | model | 303.8 mV | | 285 to 315 mV at tt (own row) |
 | self-test logic: failures, unknown outputs | logic | Icarus, and d_cosim on the model | 0, 0 | no corner | 0, 0 |
 | sequencer: routing violations | flow | OpenROAD | 0 | no corner | 0 |
 | sequencer: setup and hold slack, 1 MHz, 5% derate | flow | OpenROAD | slow 48.95 and 0.339 ns, fast 49.49 and 0.112 ns | | not negative |
@@ -96,13 +95,13 @@ pulse benches; the self-test ran 10 samples and counted 10 and 0 in each):
 | figure | least | greatest | limit |
 |---|---|---|---|
 | CSA input level | 0.898 V | 0.900 V | 0.875 to 0.924 V |
-| input minus reset_bias's replica | -1.3 mV | 2.9 mV | within 24.6 mV (n UT ln 2 halves or doubles I0) |
-| input minus the shaper's virtual ground (Mpz bias) | -0.3 mV | 1.7 mV | within 18 mV (UT ln 2) |
-| discriminator input offset at the threshold in use | -2.01 mV | 1.59 mV | within 6.67 mV (2,000 electrons) |
+| input minus reset_bias's replica | -1.3 mV | 3.1 mV | within 24.6 mV (n UT ln 2 halves or doubles I0) |
+| input minus the shaper's virtual ground (Mpz bias) | -0.3 mV | 1.9 mV | within 18 mV (UT ln 2) |
+| discriminator input offset at the threshold in use | -2.02 mV | 1.59 mV | within 6.67 mV (2,000 electrons) |
 | discriminator hysteresis, 1 mV/us ramp, at the threshold in use | 4.1 mV | 6.5 mV | 2.5 to 10 mV |
-| shaped baseline | 0.411 V | 0.437 V | 0.1 to 0.583 V |
-| baseline 10 us after 90,000 e- | 0.01% FS | 0.41% FS | at most 1% |
-| undershoot | 0 | 0.34% FS | at most 2% |
+| shaped baseline | 0.407 V | 0.438 V | 0.1 to 0.583 V |
+| baseline 10 us after 90,000 e- | 0.03% FS | 0.39% FS | at most 1% |
+| undershoot | 0 | 0.13% FS | at most 2% |
 
 The shaped baseline follows the supply and the temperature, so a threshold
 that the tester sets drifts with it. At tt (`make drift` on commit 986ff30,
@@ -113,7 +112,7 @@ and 0.482 V at 0, 27 and 70 C, that is 1.30 mV/K, and 0.322, 0.425 and
 the tester sets the threshold from the baseline measured at the temperature
 and supply of use.
 
-The ENC stretch goal of 2,000 electrons at tt is missed by 1.3% (2,026
+The ENC stretch goal of 2,000 electrons at tt is missed by 1.3% (2,025
 electrons). Two attempts are counted in "Design notes": M1 at 25 uA, and
 longer shaping time constants, which reached 2,002 electrons but spent most
 of the margin of the peaking-time and baseline rows and were not kept.
@@ -132,10 +131,9 @@ The Verilog-A model (`model/maaqfe_channel.va`, "The channel model" in
 `doc/model.rst`) is fitted at each corner from block runs of the same
 extracted netlists, and now takes the shaper's gain stage as a
 weak-inversion transconductor. It agrees with the transistors within
-1.10% at tt, 0.94% at ff, 0 C, 1.13% at ff, 70 C and 2.48% at ss, 70 C
-(CI run of commit 008965e). At ss, 0 C it reads 3.52%, over the 3% limit
-(CI run of commit 4e6fe17). Seven fits are recorded in "Design notes",
-and the row stays open in `signoff/pending`.
+0.84% at tt, 1.21% at ff, 0 C, 1.12% at ff, 70 C, 2.46% at ss, 70 C and
+2.71% at ss, 0 C, under the 3% limit at every corner (CI run of commit
+85e3042). Seven fits are recorded in "Design notes".
 
 The sequencer goes through the kit's stock OpenROAD flow with sg13g2_stdcell
 (`make flow`, `flow/`) at the tester clock of 1 MHz (1,000 ns), with 10% of
@@ -158,18 +156,16 @@ the pin table, the tester procedure, the area and the answers to a user's
 next questions (detector leakage and capacitance, scintillator decay time,
 supply rejection) is "maaqfe datasheet" (`doc/datasheet.rst`).
 
-The whole CI run took 3,857 s (64.3 minutes) on 8 cores for commit 008965e:
-3,383 s in the channel's spec check and 357 s for its six fault entries,
-and under 2 minutes for the core's and the drawn channel's configurations.
-It ends in SIGNOFF PASS for csa_core and maaqfe_channel, and in SIGNOFF
-OPEN for maaqfe, whose one open item is the model row of `signoff/pending`.
-It missed its aim of 30 minutes: in that run the model bench at ss, 0 C
-ran until its 30-minute time-out, because every operating point of its
-transistor sweep fell back on the 1.5 ms power-up transient ("Design
-notes", section "Operating points at ss, 0 C"). The CI runs of commits
-4ada84c and 4e6fe17 took 38.7 and 42.4 minutes, still over the aim, and in
-both that bench finished at ss, 0 C; in those of commits 361e3ea and
-e9d0f87 (59.0 and 55.7 minutes) it ran to its time-out again.
+The CI run of commit 85e3042 took 2,463 s (41.1 minutes) on 8 cores:
+1,776 s in the channel's spec check, 259 s for its six fault entries, and
+428 s for the rest (the unit tests, the builds, and the core's and the drawn
+channel's configurations). Every row of the three configurations passed in it. It
+missed its aim of 30 minutes. The model bench, which in the CI runs of
+commits 008965e, 361e3ea, e9d0f87 and 3593259 ran at ss, 0 C until its
+30-minute time-out because every operating point of its transistor sweep
+fell back on the 1.5 ms power-up transient, found each operating point by
+Newton there in this run and took under 2 minutes ("Design notes", section
+"Operating points at ss, 0 C").
 
 ## Use
 
