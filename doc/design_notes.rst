@@ -560,7 +560,7 @@ Space beside wide lines and reach of substrate ties
    0.4 um Metal3 risers of hiz and VDD by XMSN were 0.22 um apart over
    17 um; and the shaper's source follower XMSF had no tie of its own, so
    part of its N+ Activ lay 20.04 um from the NMOS row's ties. Sign-off's
-   DRC, the kit's KLayout decks, flags none of these, and CI holds no other
+   DRC, the kit's KLayout decks, flagged none of these, and CI holds no other
    check of them. Fix: MIM units 1.44 um apart, their plates 0.24 um (the
    array grows to 80.8 by 85.7 um, the core to 194.9 by 101.3 um); VDD's
    riser at the right end of XMSN's drain line, 0.30 um from hiz's; and a
