@@ -54,7 +54,7 @@ signoff: logic gds merged
 pending:
 	@echo "Open items (signoff/pending):"
 	@test -f signoff/pending
-	@grep -vE '^\s*(#|$$)' signoff/pending || echo "none"
+	@grep -vE '^\s*(#|$$)' signoff/pending || { test $$? -eq 1 && echo "none"; }
 
 # M1 sizing sweep and its plot
 enc:

@@ -506,8 +506,11 @@ Operating points at ss, 0 C
    corner. On commit 85e3042, whose layout is in "Space beside wide lines
    and reach of substrate ties", Newton finds every operating point of the
    model bench at ss, 0 C: the bench took under 2 minutes there in that
-   commit's CI run and 67 s in a one-off ``signoff sim`` of it at that
-   corner. Nothing in the bench guards this: the sweep's charges still
+   commit's CI run and 67 s in a one-off ``signoff sim signoff/maaqfe.toml
+   model --corner ss_cold`` on the same circuits, whereas the same one-off
+   command on commit 3593259, the layout before, ran to its 30-minute
+   time-out with every operating point falling back. Nothing in the bench
+   guards this: the sweep's charges still
    each need an operating point of their own, and the fallback remains
    if Newton fails again.
 
